@@ -1,0 +1,42 @@
+PYTHON ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+JOBS ?= 2
+export PDK_ROOT ?= /opt/pdk
+
+.PHONY: all build views unit test signoff pending clean
+
+all: build
+	signoff run signoff/primitives.toml
+
+$(PY): pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install -q -e '.[test]'
+	touch $(PY)
+
+# xschem writes no netlist when HOME has no .xschem folder
+$(HOME)/.xschem:
+	mkdir -p $@
+
+build: $(PY) $(HOME)/.xschem
+	$(PY) -m fuslc build --jobs $(JOBS)
+
+views: $(PY)
+	$(PY) -m fuslc views --out xschem
+
+unit: $(PY) $(HOME)/.xschem
+	$(PY) -m pytest -q tests
+
+signoff: build
+	signoff run signoff/primitives.toml
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+test: unit build
+	status=0; signoff run signoff/primitives.toml || status=$$?; \
+	$(MAKE) --no-print-directory pending; exit $$status
+
+clean:
+	rm -rf build

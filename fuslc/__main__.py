@@ -1,0 +1,46 @@
+import argparse
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from .kit import ParameterError, ToolError
+from .library import PRIMITIVES, cell_names
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="fuslc")
+    commands = parser.add_subparsers(dest="command", required=True)
+    build = commands.add_parser("build", help="every view of the sign-off cells under build/")
+    build.add_argument("--out", default="build")
+    build.add_argument("--jobs", type=int, default=2)
+    build.add_argument("cells", nargs="*")
+    views = commands.add_parser("views", help="write the xschem views into a folder")
+    views.add_argument("--out", default="xschem")
+    commands.add_parser("list", help="print the sign-off cell names")
+    args = parser.parse_args(argv)
+
+    try:
+        if args.command == "list":
+            print("\n".join(cell_names()))
+        elif args.command == "views":
+            for cell in PRIMITIVES:
+                cell.write_views(Path(args.out))
+        elif args.command == "build":
+            chosen = [cell for cell in PRIMITIVES if not args.cells or cell.name in args.cells]
+            unknown = set(args.cells) - {cell.name for cell in chosen}
+            if unknown:
+                raise ParameterError(f"unknown cells: {sorted(unknown)}")
+            # Kit devices first, one at a time, so parallel cells never draw the same one.
+            for cell in chosen:
+                cell.layout(Path(args.out, "kit").resolve())
+            with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+                for path in pool.map(lambda cell: cell.build(args.out), chosen):
+                    print(f"built {path}")
+    except (ParameterError, ToolError) as error:
+        print(f"fuslc: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

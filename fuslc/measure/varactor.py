@@ -1,0 +1,94 @@
+import math
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+COLUMNS = ("array", "unit")     # admittances written by the bench, in this order
+
+
+class MeasureError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Point:
+    vtune: float
+    frequency: float
+    capacitance: float   # parallel equivalent, F
+    q: float
+
+
+def read_table(text, columns=COLUMNS):
+    """Rows of the bench's `wrdata`: frequency, vtune (re, im), then each admittance (re, im)."""
+    width = 3 + 2 * len(columns)
+    table = {column: [] for column in columns}
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip():
+            continue
+        fields = line.split()
+        if len(fields) != width:
+            raise MeasureError(f"line {number}: {len(fields)} fields, expected {width}: {line!r}")
+        try:
+            values = [float(v) for v in fields]
+        except ValueError:
+            raise MeasureError(f"line {number}: not a number: {line!r}") from None
+        if not all(math.isfinite(v) for v in values):
+            raise MeasureError(f"line {number}: not finite: {line!r}")
+        frequency, vtune = values[0], values[1]
+        if frequency <= 0:
+            raise MeasureError(f"line {number}: frequency {frequency}")
+        omega = 2 * math.pi * frequency
+        for index, column in enumerate(columns):
+            conductance, susceptance = values[3 + 2 * index], values[4 + 2 * index]
+            if susceptance <= 0:
+                raise MeasureError(f"line {number}: {column} is not capacitive ({susceptance} S)")
+            if conductance <= 0:
+                raise MeasureError(f"line {number}: {column} has no loss ({conductance} S)")
+            table[column].append(Point(vtune, frequency, susceptance / omega,
+                                       susceptance / conductance))
+    for column, points in table.items():
+        if len(points) < 2:
+            raise MeasureError(f"{column}: {len(points)} points; a ratio needs at least two")
+    return table
+
+
+def figures(points):
+    largest = max(points, key=lambda point: point.capacitance)
+    smallest = min(points, key=lambda point: point.capacitance)
+    worst = min(points, key=lambda point: point.q)
+    return {
+        "cv_ratio": largest.capacitance / smallest.capacitance,
+        "q_min": worst.q,
+        "c_max_ff": largest.capacitance * 1e15,
+        "c_min_ff": smallest.capacitance * 1e15,
+        "q_min_vtune": worst.vtune,
+    }
+
+
+def report(table):
+    values = figures(table["array"])
+    for name, value in figures(table["unit"]).items():
+        values[f"unit_{name}"] = value
+    return values
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1:
+        print("usage: python -m fuslc.measure.varactor DATAFILE", file=sys.stderr)
+        return 2
+    path = Path(argv[0])
+    try:
+        if not path.is_file():
+            raise MeasureError(f"{path} was not written")
+        values = report(read_table(path.read_text()))
+    except MeasureError as error:
+        print(f"varactor: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
