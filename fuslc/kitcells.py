@@ -6,13 +6,33 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .kit import NPN13G2_NX, ToolError, klayout_path, require_range
-from .layout import Rect
+from .layout import Rect, run_magic
 
-# Runs inside KLayout. The PCell is made static and renamed, so two sizes can share one layout.
-PCELL_SCRIPT = """
+# Shape reader shared by the KLayout scripts below; coordinates in um.
+SHAPES = """
 import json
 import pya
 
+def boxes(layout, cell, layer, datatype, merged=False):
+    index = layout.find_layer(layer, datatype)
+    if index is None:
+        return []
+    region = pya.Region(cell.begin_shapes_rec(index))
+    if merged:
+        region = region.merged()
+    found = []
+    for polygon in region.each():
+        b = polygon.bbox()
+        found.append([b.left * 1e-3, b.bottom * 1e-3, b.right * 1e-3, b.top * 1e-3])
+    return sorted(found)
+
+def outline(cell):
+    b = cell.bbox()
+    return [b.left * 1e-3, b.bottom * 1e-3, b.right * 1e-3, b.top * 1e-3]
+"""
+
+# The PCell is made static and renamed, so two sizes can share one layout.
+PCELL_SCRIPT = SHAPES + """
 layout = pya.Layout()
 layout.technology_name = "sg13g2"
 variant = layout.create_cell("npn13G2", "SG13_dev", {"Nx": int(nx)})
@@ -23,27 +43,16 @@ layout.delete_cell(variant.cell_index())
 cell = layout.cell(static)
 cell.name = name
 
-def boxes(layer, datatype):
-    index = layout.find_layer(layer, datatype)
-    if index is None:
-        return []
-    found = []
-    for polygon in pya.Region(cell.begin_shapes_rec(index)).merged().each():
-        b = polygon.bbox()
-        found.append([b.left * 1e-3, b.bottom * 1e-3, b.right * 1e-3, b.top * 1e-3])
-    return found
-
 texts = {}
 index = layout.find_layer(63, 0)
 for shape in cell.shapes(index).each():
     if shape.is_text():
         texts[shape.text.string] = [shape.text.x * 1e-3, shape.text.y * 1e-3]
 
-bbox = cell.bbox()
 geometry = {
-    "bbox": [bbox.left * 1e-3, bbox.bottom * 1e-3, bbox.right * 1e-3, bbox.top * 1e-3],
-    "metal1_pins": boxes(8, 2),
-    "metal2": boxes(10, 0),
+    "bbox": outline(cell),
+    "metal1_pins": boxes(layout, cell, 8, 2, merged=True),
+    "metal2": boxes(layout, cell, 10, 0, merged=True),
     "texts": texts,
 }
 layout.write(gds)
@@ -78,6 +87,24 @@ class NpnGeometry:
         return cls(rect(data["bbox"]), top, bottom, metal2[0])
 
 
+def run_klayout(text, script, variables, outputs, klayout="klayout"):
+    """Run a KLayout Python script in batch mode and raise unless it wrote every output."""
+    if shutil.which(klayout) is None:
+        raise ToolError(f"{klayout} is not on PATH")
+    script = Path(script)
+    script.write_text(text)
+    command = [klayout, "-zz"]
+    for key, value in variables.items():
+        command += ["-rd", f"{key}={value}"]
+    command += ["-r", str(script)]
+    env = dict(os.environ, KLAYOUT_PATH=str(klayout_path()))
+    result = subprocess.run(command, capture_output=True, text=True, env=env,
+                            stdin=subprocess.DEVNULL, timeout=300)
+    missing = [str(path) for path in outputs if not Path(path).is_file()]
+    if result.returncode != 0 or missing:
+        raise ToolError(f"klayout on {script} (missing {missing}): {result.stdout}{result.stderr}")
+
+
 def npn13g2_name(nx):
     return f"npn13g2_nx{nx}"
 
@@ -91,46 +118,22 @@ def make_npn13g2(nx, kit_dir, klayout="klayout"):
     gds = kit_dir / f"{name}.gds"
     geometry_path = kit_dir / f"{name}.json"
     if not (gds.is_file() and geometry_path.is_file()):
-        if shutil.which(klayout) is None:
-            raise ToolError(f"{klayout} is not on PATH")
-        script = kit_dir / f"{name}.py"
-        script.write_text(PCELL_SCRIPT)
-        env = dict(os.environ, KLAYOUT_PATH=str(klayout_path()))
-        command = [klayout, "-zz", "-rd", f"nx={nx}", "-rd", f"name={name}",
-                   "-rd", f"gds={gds}", "-rd", f"geometry_path={geometry_path}",
-                   "-r", str(script)]
-        result = subprocess.run(command, capture_output=True, text=True, env=env,
-                                stdin=subprocess.DEVNULL, timeout=300)
-        if result.returncode != 0 or not gds.is_file() or not geometry_path.is_file():
-            raise ToolError(f"klayout could not draw {name}: {result.stdout}{result.stderr}")
+        run_klayout(PCELL_SCRIPT, kit_dir / f"{name}.py",
+                    {"nx": nx, "name": name, "gds": gds, "geometry_path": geometry_path},
+                    [gds, geometry_path], klayout)
     return gds, NpnGeometry.from_json(json.loads(geometry_path.read_text()))
 
 
-# Runs inside KLayout on the GDS of one generated device row, placed with its corner at the origin.
-ROW_SCRIPT = """
-import json
-import pya
-
+# Reads the GDS of one generated device row, placed with its corner at the origin.
+ROW_SCRIPT = SHAPES + """
 layout = pya.Layout()
 layout.read(gds)
 top = layout.top_cell()
-
-def boxes(layer, datatype):
-    index = layout.find_layer(layer, datatype)
-    if index is None:
-        return []
-    found = []
-    for polygon in pya.Region(top.begin_shapes_rec(index)).each():
-        b = polygon.bbox()
-        found.append([b.left * 1e-3, b.bottom * 1e-3, b.right * 1e-3, b.top * 1e-3])
-    return sorted(found)
-
-bbox = top.bbox()
 geometry = {
-    "bbox": [bbox.left * 1e-3, bbox.bottom * 1e-3, bbox.right * 1e-3, bbox.top * 1e-3],
-    "activ": boxes(1, 0),
-    "poly": boxes(5, 0),
-    "metal2": boxes(10, 0),
+    "bbox": outline(top),
+    "activ": boxes(layout, top, 1, 0),
+    "poly": boxes(layout, top, 5, 0),
+    "metal2": boxes(layout, top, 10, 0),
 }
 with open(geometry_path, "w") as handle:
     json.dump(geometry, handle, indent=1)
@@ -180,8 +183,6 @@ def mos_row_tcl(device, instance, w, l, nf):
 
 def make_mos_row(device, w, l, nf, kit_dir, klayout="klayout"):
     """Draw one row with Magic's generator and return its geometry."""
-    from .layout import run_magic
-
     kit_dir = Path(kit_dir)
     kit_dir.mkdir(parents=True, exist_ok=True)
     name = f"{device}_row_w{w:g}_l{l:g}_nf{nf}".replace(".", "p")
@@ -198,14 +199,6 @@ def make_mos_row(device, w, l, nf, kit_dir, klayout="klayout"):
             'puts "fuslc: layout written"\n'
             "quit -noprompt\n")
         run_magic(script.name, kit_dir, [gds.name])
-        if shutil.which(klayout) is None:
-            raise ToolError(f"{klayout} is not on PATH")
-        probe = kit_dir / f"{name}.py"
-        probe.write_text(ROW_SCRIPT)
-        result = subprocess.run(
-            [klayout, "-zz", "-rd", f"gds={gds}", "-rd", f"geometry_path={geometry_path}",
-             "-r", str(probe)],
-            capture_output=True, text=True, stdin=subprocess.DEVNULL, timeout=300)
-        if result.returncode != 0 or not geometry_path.is_file():
-            raise ToolError(f"klayout could not read {gds}: {result.stdout}{result.stderr}")
+        run_klayout(ROW_SCRIPT, kit_dir / f"{name}.py",
+                    {"gds": gds, "geometry_path": geometry_path}, [geometry_path], klayout)
     return MosRowGeometry.from_json(json.loads(geometry_path.read_text()))
