@@ -58,8 +58,9 @@ which puts the centroids of both sides at the middle of the row.
    * - SUB
      - substrate ring (Metal1)
 
-Signed-off instances are ``hbt_xpair_nx2_n1_s0`` (the QVCO's first cut, 221.5 um2) and
-``hbt_xpair_nx1_n1_s0`` (181.4 um2). Both pass DRC, LVS and extraction in the sign-off run below.
+Signed-off instances are ``hbt_xpair_nx2_n1_s0`` (the QVCO's first cut, 221.5 um2),
+``hbt_xpair_nx1_n1_s0`` (181.4 um2) and ``hbt_xpair_nx10_n4_s0`` (the largest, ABBABBAB with
+Nx = 10, 2064.5 um2). All three pass DRC, LVS and extraction in the sign-off run.
 The pair has no bench yet. Its transit frequency and offset rows belong to the HBT differential
 pair, which comes next.
 

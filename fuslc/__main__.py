@@ -1,4 +1,5 @@
 import argparse
+import shutil
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -30,6 +31,11 @@ def main(argv=None):
             unknown = set(args.cells) - {cell.name for cell in chosen}
             if unknown:
                 raise ParameterError(f"unknown cells: {sorted(unknown)}")
+            # A whole build starts the xschem views afresh, so a cell that left the library
+            # cannot linger there and reach the rebuilt check.
+            if not args.cells:
+                shutil.rmtree(Path(args.out, "xschem"), ignore_errors=True)
+
             # Kit devices first, one at a time, so parallel cells never draw the same one.
             for cell in chosen:
                 cell.layout(Path(args.out, "kit").resolve())

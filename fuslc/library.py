@@ -5,6 +5,7 @@ from .cells import HbtCrossPair, VaractorArray
 PRIMITIVES = (
     HbtCrossPair(nx=2, per_side=1),
     HbtCrossPair(nx=1, per_side=1),
+    HbtCrossPair(nx=10, per_side=4),
     VaractorArray(w=2.0, l=0.13, fingers=64, dummies=1, per_row=16),
     VaractorArray(w=2.0, l=0.13, fingers=1, dummies=1, per_row=16),
     VaractorArray(w=2.0, l=0.13, fingers=128, dummies=1, per_row=16),
