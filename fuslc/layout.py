@@ -78,6 +78,7 @@ class MagicScript:
         self.cell = cell
         self.lines = []
         self.gds_inputs = []
+        self.shapes = []        # (layer, Rect) in paint order
 
     def comment(self, text):
         self.lines.append("")
@@ -87,6 +88,7 @@ class MagicScript:
         self.gds_inputs.append(str(path))
 
     def paint(self, layer, rect):
+        self.shapes.append((layer, rect))
         self.lines.append(f"box {rect.tcl()}")
         self.lines.append(f"paint {layer}")
 

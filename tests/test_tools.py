@@ -48,7 +48,7 @@ def test_writer_wraps_the_body_and_marks_the_end():
     script = MagicScript("tiny")
     script.paint("metal1", Rect(0, 0, 1, 0.5))
     script.label("A", Rect(0, 0, 0.2, 0.2), "metal1")
-    text = script.text("/tmp/mag", "/tmp/gds/tiny.gds")
+    text = script.text("build/mag", "build/gds/tiny.gds")
     assert text.startswith("if {[catch {")
     assert "    box 0um 0um 1um 0.5um\n    paint metal1" in text
     assert "    label A c metal1" in text

@@ -14,8 +14,8 @@ F = 60e9
 OMEGA = 2 * math.pi * F
 
 
-def row(vtune, *admittances):
-    fields = [F, vtune, 0.0]
+def row(vgc, *admittances):
+    fields = [F, vgc, 0.0]
     for conductance, susceptance in admittances:
         fields += [conductance, susceptance]
     return " ".join(f"{value:.8e}" for value in fields)
@@ -31,7 +31,7 @@ def test_figures_from_two_points():
     assert values["cv_ratio"] == pytest.approx(2.0)
     assert values["c_max_ff"] == pytest.approx(2e-3 / OMEGA * 1e15)
     assert values["q_min"] == pytest.approx(2.0)
-    assert values["q_min_vtune"] == 0.1
+    assert values["q_min_vgc"] == 0.1
     assert values["unit_cv_ratio"] == pytest.approx(2.0)
     assert values["unit_q_min"] == pytest.approx(1.0)
 
@@ -42,7 +42,7 @@ def test_worst_is_found_in_either_order(order):
     values = figures(points[::order])
     assert values["cv_ratio"] == pytest.approx(3.0)
     assert values["q_min"] == 4.0
-    assert values["q_min_vtune"] == 1.0
+    assert values["q_min_vgc"] == 1.0
 
 
 def test_one_point_is_refused_two_are_enough():

@@ -11,7 +11,7 @@ RING_GAP_UM = 1.0       # device pSD to the ring's diffusion
 M2_WIDE_SPACE_UM = 0.25  # M2.e with margin
 VIA_MIN_UM = 0.19
 VIA_INSET_UM = 0.06      # via area inside its metals, for the endcap rules
-EMITTER_GAP_UM = 0.21   # between the two Metal3 emitter straps
+EMITTER_GAP_UM = 0.25   # between the Metal3 emitter straps, Mn.e for wide lines
 
 
 def side_pattern(per_side):

@@ -12,14 +12,14 @@ class MeasureError(ValueError):
 
 @dataclass(frozen=True)
 class Point:
-    vtune: float
+    vgc: float           # gate-to-channel voltage, V
     frequency: float
     capacitance: float   # parallel equivalent, F
     q: float
 
 
 def read_table(text, columns=COLUMNS):
-    """Rows of the bench's `wrdata`: frequency, vtune (re, im), then each admittance (re, im)."""
+    """Rows of the bench's `wrdata`: frequency, vgc (re, im), then each admittance (re, im)."""
     width = 3 + 2 * len(columns)
     table = {column: [] for column in columns}
     for number, line in enumerate(text.splitlines(), 1):
@@ -34,7 +34,7 @@ def read_table(text, columns=COLUMNS):
             raise MeasureError(f"line {number}: not a number: {line!r}") from None
         if not all(math.isfinite(v) for v in values):
             raise MeasureError(f"line {number}: not finite: {line!r}")
-        frequency, vtune = values[0], values[1]
+        frequency, vgc = values[0], values[1]
         if frequency <= 0:
             raise MeasureError(f"line {number}: frequency {frequency}")
         omega = 2 * math.pi * frequency
@@ -44,7 +44,7 @@ def read_table(text, columns=COLUMNS):
                 raise MeasureError(f"line {number}: {column} is not capacitive ({susceptance} S)")
             if conductance <= 0:
                 raise MeasureError(f"line {number}: {column} has no loss ({conductance} S)")
-            table[column].append(Point(vtune, frequency, susceptance / omega,
+            table[column].append(Point(vgc, frequency, susceptance / omega,
                                        susceptance / conductance))
     for column, points in table.items():
         if len(points) < 2:
@@ -61,7 +61,7 @@ def figures(points):
         "q_min": worst.q,
         "c_max_ff": largest.capacitance * 1e15,
         "c_min_ff": smallest.capacitance * 1e15,
-        "q_min_vtune": worst.vtune,
+        "q_min_vgc": worst.vgc,
     }
 
 
