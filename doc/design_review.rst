@@ -143,10 +143,11 @@ case stands under ``scope:block:qvco`` in signoff/pending.
        than doubles the capacitance the tank sees. Coil-to-coil coupling is missing too. Centre
        frequency, tuning range and phase error could pass the sign-off and fail on silicon.
      - high
-     - The inductor cell's lumped model includes the leads up to the collector pins. A project
-       run holds the binding rows (centre_frequency, tuning_range, phase_error) with series R and
-       L on the coupling wires and the mutual M of the two coils, computed from the drawn
-       geometry. A datasheet note does not replace it.
+     - A project run holds the binding rows (centre_frequency, tuning_range, phase_error) with
+       series R and L on the coil-to-collector leads and the coupling wires and the mutual M of
+       the two coils, computed from the drawn geometry, with a skin-effect R at the oscillation
+       frequency. The inductor model covers the coil between its terminal stubs only, so each
+       lead is counted once (rows 21 and 25). A datasheet note does not replace it.
      - Not built yet (inductor model, QVCO leads run).
    * - 13
      - The series coupling allows two modes. With the planned wiring,
@@ -156,9 +157,11 @@ case stands under ``scope:block:qvco`` in signoff/pending.
        vtune_min and the startup bench reports only a time, so a part powered up at
        VTUNE = 1.9 V may settle with Q leading (a 180 degree error) while every row passes.
      - high
-     - At every corner and at both VTUNE ends a run starts the cores preset to +90 degrees and
-       must settle at -90 degrees; its phase error counts in the phase_error row. The coupling
-       phase shift is sized for this margin in the tank study (60GHz Quadrature
+     - At every corner and at both VTUNE ends a run holds the cores in the +90 degree state by
+       quadrature injection (or sets the inductor currents of that state), releases them, and must
+       settle at -90 degrees. The phase at release is reported and must lie within 10 degrees of
+       +90, and the phase error after settling counts in the phase_error row (row 20). The
+       coupling phase shift is sized for this margin in the tank study (60GHz Quadrature
        Voltage-Controlled Oscillator for Radar Application, sections 2.3.3 and 3.4).
      - Not built yet (QVCO mode runs, tank study).
    * - 14
@@ -169,9 +172,122 @@ case stands under ``scope:block:qvco`` in signoff/pending.
        about 18. The total is 118 to 128 CPU minutes, 68 to 73 minutes on 2 cores at the plan's
        own ratio of wall time to CPU time, above the 60-minute CI limit.
      - high
-     - The finger width and count per side are chosen in the tank study against a timed
-       full-size netlist (two cores, both sides, one device per finger) on 2 cores, and the CI
-       budget is recomputed from that run. Fewer, wider fingers (for example 32 of 2 um a side)
-       are weighed against Q and tuning range. The 64-finger array stays in the primitives'
-       sign-off as the first-cut characterisation cell.
+     - The finger width and count per side are chosen in the tank study on Q and tuning range
+       with rfmode = 1, and against a timed extracted netlist of full size (two cores, both
+       sides, one device per finger) on 2 cores. The CI budget is recomputed from that run, and
+       the tune runs start from a preset steady state (rows 18 and 19). The 64-finger array
+       stays in the primitives' sign-off as the first-cut characterisation cell.
      - Not built yet (tank study, CI time record).
+
+First primitives and three rules for the QVCO
+----------------------------------------------
+
+The change reviewed here is the first two primitives (the HBT cross-coupled pair and the MOS
+varactor array, with their bench) and the rules of rows 12 to 14 as first written. The review
+worked its cases with short ngspice, Magic, netgen and KLayout runs in a scratch folder. Its
+description of the change said that the sign-off's extraction drops rfmode = 1, which the
+extracted netlists of the varactor runs show to be untrue, and rows 16 and 17 rest on that.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 30 20
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 15
+     - The kit's npn13G2 PCell at Nx = 1 and at Nx = 2, extracted by Magic alone, gives the same
+       single device without Nx. Every bench on such a netlist would run the Nx = 2 core as
+       Nx = 1 (fT 289 GHz instead of 350 GHz at 5.3 mA, tt).
+     - high
+     - Already handled in the sign-off's extraction, whose netlists give ``nx=2`` and ``nx=1``
+       for the two pairs (``signoff extract`` at commit ff4b1c5). Our own extraction, which
+       comes with the inductor, must carry Nx the same way.
+     - Sign-off LVS of the pairs. Not built yet for our own extraction.
+   * - 16
+     - The extraction drops rfmode = 1, so the varactor rows would be measured without gate
+       resistance and q_min would read 13.5 where the RF model gives about 4.5.
+     - high
+     - None. The sign-off's extraction keeps rfmode = 1 on every finger and adds
+       pre_layout = 0. The remaining difference between extracted and schematic fingers comes
+       from pre_layout and the wiring (doc/primitives.rst), and the 5 % compare stays open.
+     - Varactor bench, extracted and schematic runs in doc/primitives.rst.
+   * - 17
+     - The extracted ratios (1.86 for one finger, 2.11 for 64) exceed the 1.68 that the model
+       without rfmode allows, and the per-finger Cmin falls 23 % from 1 to 64 fingers.
+     - medium
+     - None. With rfmode = 1 and pre_layout = 0 one finger alone has a ratio of 2.40, and
+       0.84 fF of fixed wiring capacitance (buses and ring) brings it to 1.86. The 64-finger
+       array shares the same buses over more fingers.
+     - Varactor bench, doc/primitives.rst.
+   * - 18
+     - Choosing the finger width against CI time cannot see the loss if the model has no gate
+       resistance. With rfmode = 1 the lowest Q of one finger is 4.51, 4.56, 3.80 and 2.28 at
+       w = 1, 2, 4 and 8 um.
+     - medium
+     - The tank study sizes the varactor on Q and tuning range with rfmode = 1 and gives a table
+       of q_min against finger width (row 14).
+     - Not built yet (tank study).
+   * - 19
+     - The smallest QVCO set (4 corners, the +90 degree starts at both VTUNE ends and 12
+       mismatch samples) is about 40 runs. At 4 ns each and 44.9 s per ns that is 60 minutes
+       on 2 cores before DRC, LVS, extraction, the primitives, the LDO and phase noise, and the
+       extracted netlist will be slower than the schematic one that was timed.
+     - high
+     - The tune runs start from a preset steady state (about 1.5 ns each), and the budget is
+       timed on the extracted netlist at one thread per run (row 14).
+     - Not built yet (QVCO benches, CI time record).
+   * - 20
+     - A +90 degree preset made from node voltages alone does not set the mode. Three such
+       presets reached -90 degrees within 0.5 ns whatever their start, while a true +90 degree
+       state (inductor currents set) held for 20 ns at coupling phase shifts of 0 to 30 degrees
+       (58.8 GHz against 61.1 GHz). A voltage-only start passes a design that can lock with Q
+       leading.
+     - high
+     - The +90 degree state is forced by quadrature injection or by the inductor currents,
+       the phase at release is reported and checked, and a planted case with no coupling phase
+       shift must fail that run (row 13).
+     - Not built yet (QVCO mode runs and their planted case).
+   * - 21
+     - A TopMetal2 coil under the IND marker extracts in Magic as one net, so the extracted tank
+       has no inductor. If the coil model and the leads run both carry the leads, they count
+       twice (a 50 um by 5 um TopMetal2 lead pair is about 31 pH differential).
+     - high
+     - Our own extraction replaces the shorted coil by the model between its terminal stubs, and
+       the leads from the stubs to the collectors are only in the leads run (row 12). A test
+       checks that each coil model appears once and that the lead L equals the geometry sum.
+     - Not built yet (inductor, our own extraction).
+   * - 22
+     - The E1 and E2 Metal3 straps of the pair were 0.66 um wide and 0.21 um apart over more
+       than 1 um, against the 0.24 um of Mn.e. The kit's KLayout deck gave no marker, and
+       hbt_xpair_nx10_n4_s0 passed DRC in that form.
+     - medium
+     - The straps are 0.25 um apart. fuslc.wide_spacing holds every cell's painted Metal2 to
+       Metal5 to Mn.e where both lines are wide, and the deck's miss is a ``tool:`` row in
+       signoff/pending.
+     - tests/test_wide_spacing.py, the primitives' DRC.
+   * - 23
+     - With the gate at 0.52 vdd and T from 0.1 V to 1.9 V the bench covers +0.99 V to -0.81 V
+       of gate-to-channel voltage at fast_cold, not the -0.9 V to 0.9 V that defines the
+       varactor rows. At VTUNE = 0.1 V the DC \|VGS\| of 0.99 V leaves 0.33 V of peak swing
+       below the 1.32 V thin-oxide row.
+     - medium
+     - The gates stay at 0.52 vdd and T follows them, so the gate-to-channel voltage runs from
+       -0.9 V to 0.9 V at every corner. The swing at VTUNE = 0.1 V is bounded in the tank study.
+     - Varactor bench. Not built yet for the swing (tank study, QVCO lv_mos_v).
+   * - 24
+     - With two or more devices a side, ABBA with side 2 turned puts side 1 at both row ends and
+       side 2 in the middle. Edge and thermal effects then become a systematic offset, which
+       the mismatch samples do not show.
+     - low
+     - End dummy devices for both pairs come with the differential pair's dummies. The QVCO's
+       first cut uses one device a side, whose layout maps onto itself under the 180-degree turn.
+     - Not built yet (HBT differential pair).
+   * - 25
+     - At 60 GHz the skin depth of TopMetal2 is 0.37 um, so a 5 um by 3 um lead has about 2.5
+       times its DC resistance.
+     - low
+     - The leads run uses a skin-effect R at the oscillation frequency (row 12).
+     - Not built yet (QVCO leads run).

@@ -120,10 +120,13 @@ Signed-off instances are ``varactor_w2_l013_f64_d1_r16`` (the QVCO's first cut, 
 Bench
 ~~~~~
 
-benches/varactor.sp biases both gates at 0.52 vdd, as the QVCO does, drives each with its own AC
-source and steps T from 0.1 V to 1.9 V in 0.1 V steps with SUB at ground. At each step it writes
-the admittance Y seen by each gate at 60 GHz. The measurement (``fuslc.measure.varactor``) takes
-the parallel-equivalent capacitance C = Im(Y) / (2 pi f) and Q = Im(Y) / Re(Y), and reports
+benches/varactor.sp biases both gates at 0.52 vdd, as the QVCO does, and drives each with its
+own AC source. The tuning node T follows the gate bias through a controlled source, so the
+gate-to-channel voltage steps from -0.9 V to 0.9 V in 0.1 V steps at every supply, which is how
+the specification defines the varactor rows. At tt this puts T at 0.14 V to 1.94 V, within
+0.04 V of the QVCO's VTUNE range. SUB is at ground. At each step the bench writes the admittance
+Y seen by each gate at 60 GHz. The measurement (``fuslc.measure.varactor``) takes the
+parallel-equivalent capacitance C = Im(Y) / (2 pi f) and Q = Im(Y) / Re(Y), and reports
 cv_ratio = Cmax / Cmin and q_min, the lowest Q over the steps, for the 64-finger array. The same
 figures of the single finger are printed with the prefix ``unit_``. The measurement is checked
 against the hand result of a series RC (tests/test_varactor_measure.py).
@@ -131,7 +134,7 @@ against the hand result of a series RC (tests/test_varactor_measure.py).
 Results
 ~~~~~~~
 
-Extracted, from ``signoff run signoff/primitives.toml`` at commit dbe6d18. Both rows are stretch
+Extracted, from ``signoff run signoff/primitives.toml`` at commit 7b90340. Both rows are stretch
 rows of the specification (cv_ratio at least 1.8, q_min at least 4), and both are met.
 
 .. list-table:: varactor_w2_l013_f64_d1_r16, extracted
@@ -142,33 +145,34 @@ rows of the specification (cv_ratio at least 1.8, q_min at least 4), and both ar
      - Cmin (fF)
      - cv_ratio
      - q_min
-     - VTUNE at q_min (V)
+     - gate-to-channel V at q_min
    * - tt
-     - 232.0
-     - 109.7
-     - 2.115
-     - 6.79
-     - 0.5
-   * - slow_hot
-     - 218.0
-     - 106.6
-     - 2.046
-     - 7.39
-     - 0.4
-   * - fast_cold
-     - 245.6
-     - 113.0
-     - 2.174
-     - 6.32
+     - 230.4
+     - 109.1
+     - 2.112
+     - 6.93
      - 0.6
+   * - slow_hot
+     - 218.6
+     - 106.7
+     - 2.049
+     - 7.43
+     - 0.6
+   * - fast_cold
+     - 242.8
+     - 111.4
+     - 2.179
+     - 6.12
+     - 0.5
    * - slow_cold
-     - 225.6
-     - 107.0
-     - 2.109
-     - 5.90
-     - 0.4
+     - 226.1
+     - 107.1
+     - 2.111
+     - 5.81
+     - 0.6
 
-Schematic, from ``signoff sim signoff/primitives.toml varactor --schematic`` at commit dbe6d18.
+Schematic, from ``signoff sim signoff/primitives.toml varactor --schematic`` at commit 7b90340.
+On the schematic q_min is only 0.05 above its limit at slow_cold.
 
 .. list-table:: varactor_w2_l013_f64_d1_r16, schematic
    :header-rows: 1
@@ -178,31 +182,31 @@ Schematic, from ``signoff sim signoff/primitives.toml varactor --schematic`` at 
      - Cmin (fF)
      - cv_ratio
      - q_min
-     - VTUNE at q_min (V)
+     - gate-to-channel V at q_min
    * - tt
-     - 294.8
-     - 135.5
-     - 2.176
-     - 4.56
-     - 0.5
+     - 292.7
+     - 134.6
+     - 2.174
+     - 4.57
+     - 0.6
    * - slow_hot
-     - 276.3
-     - 131.0
-     - 2.109
-     - 4.84
-     - 0.4
+     - 277.1
+     - 131.2
+     - 2.112
+     - 4.86
+     - 0.6
    * - fast_cold
-     - 312.6
-     - 140.1
-     - 2.232
-     - 4.25
+     - 308.9
+     - 137.9
+     - 2.240
+     - 4.28
      - 0.5
    * - slow_cold
-     - 286.1
-     - 131.6
-     - 2.174
-     - 4.16
-     - 0.4
+     - 286.9
+     - 131.9
+     - 2.175
+     - 4.05
+     - 0.6
 
 Extracted finger against its schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -219,17 +223,17 @@ the sign-off's extraction writes.
      - Cmin (fF)
      - q_min
    * - schematic (rfmode = 1, pre_layout = 1)
-     - 4.61
-     - 2.12
-     - 4.56
+     - 4.57
+     - 2.10
+     - 4.57
    * - schematic with pre_layout = 0
-     - 3.27
-     - 1.36
-     - 5.90
+     - 3.25
+     - 1.35
+     - 6.13
    * - extracted (rfmode = 1, pre_layout = 0, wiring capacitance)
-     - 4.13
-     - 2.22
-     - 8.06
+     - 4.11
+     - 2.21
+     - 8.07
 
 The extracted finger is 10 % below its schematic at Cmax, 5 % above it at Cmin, and its Q is
 77 % higher, so the two do not agree within the 5 % that the varactor compare asks for. Note that
@@ -241,5 +245,5 @@ capacitance is lossless, which raises the Q. For the 64-finger array the extract
 and Cmin 19 % below the schematic.
 
 The tank study must therefore take the varactor from the extracted form, not from the schematic.
-The compare within 5 % stays open until our own extraction exists. It is listed under
-``scope:block:qvco`` in signoff/pending.
+The compare within 5 % stays open until our own extraction exists, and is listed under
+``scope:primitive:inductor`` in signoff/pending.
