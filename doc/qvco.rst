@@ -1,0 +1,45 @@
+QVCO
+====
+
+The QVCO is two differential Colpitts cores on npn13G2, series coupled so that Q lags I by
+90 degrees (60GHz Quadrature Voltage-Controlled Oscillator for Radar Application, sections 2.3.3
+and 3.4). It is not built yet. The rules below come from the design review
+(doc/design_review.rst) and are part of the block's description, so the block is not signed off
+until each holds. Its open items stand under ``scope:block:qvco`` in signoff/pending.
+
+Tank and leads
+--------------
+
+- The tank study takes the varactor in its extracted form. The sign-off's extraction writes the
+  fingers with rfmode = 1 and pre_layout = 0 and adds the wiring capacitance, and the 64-finger
+  first-cut array then reads about 20 % less capacitance than its schematic (doc/primitives.rst).
+- The finger width and count per side are chosen on Q and tuning range with rfmode = 1, and
+  against the run time of an extracted netlist of full size (two cores, both sides, one device a
+  finger), timed on 2 cores at one thread per run. The CI budget is recomputed from that run.
+- The inductor model covers each coil between its terminal stubs. The leads from the stubs to
+  the collectors and the coupling wires are not part of it.
+- A project run holds centre_frequency, tuning_range and phase_error with series R and L on the
+  leads and the coupling wires and the mutual M of the two coils, all computed from the drawn
+  geometry, with a skin-effect R at the oscillation frequency. A check confirms that each coil
+  model appears once in that netlist and that the lead inductance equals the sum over the drawn
+  segments.
+- The varactor gate swing at VTUNE = 0.1 V is bounded in the tank study, because the DC |VGS| is
+  close to 1 V at fast_cold and the thin-oxide row allows 1.32 V.
+
+Coupling sense
+--------------
+
+The series coupling has a second mode with Q leading I at another frequency, and only the phase
+shift of the coupling path favours the wanted one. At every corner and at both VTUNE ends a run
+holds the cores in the +90 degree state by quadrature injection (or by setting the inductor
+currents of that state), releases them and must settle at -90 degrees. Node voltages alone do
+not set the mode. The phase at release is reported and must lie within 10 degrees of +90, and
+the phase error after settling counts in the phase_error row. A planted case with no phase shift
+in the coupling path must fail this run. The tank study sizes the coupling phase shift for the
+margin.
+
+Run time
+--------
+
+The tune runs start from a preset steady state rather than from a kick. The review estimated
+about 1.5 ns of transient for such a run against about 4 ns from a kick.
