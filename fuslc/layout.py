@@ -98,6 +98,11 @@ class MagicScript:
         self.lines.append(f"getcell {child}{turn} child 0 0 parent {snap(x):g}um {snap(y):g}um")
         self.lines.append(f"identify {name}")
 
+    def generate(self, x, y, command):
+        """A Magic device generator call, placed with its lower left corner at (x, y)."""
+        self.lines.append(f"box {snap(x):g}um {snap(y):g}um {snap(x):g}um {snap(y):g}um")
+        self.lines.append(command)
+
     def label(self, text, rect, layer):
         self.lines.append(f"box {rect.tcl()}")
         self.lines.append(f"label {text} c {layer}")

@@ -11,6 +11,7 @@ from .base import Cell
 
 DEVICE = "sg13_lv_nmos"
 ROW_GAP_UM = 0.4          # between generated rows
+GATE_SPACE_UM = 0.38      # between the generator's gates, for the pitch of a one-gate row
 DUMMY_SPACE_UM = 0.07     # dummy poly to the row's diffusion (Gat.d)
 BUS_WIDTH_UM = 0.6        # Metal3 gate and tuning buses
 BUS_GAP_UM = 0.5          # row to bus
@@ -77,7 +78,7 @@ class VaractorArray(Cell):
     def layout(self, kit_dir):
         row = make_mos_row(DEVICE, self.w, self.l, self.row_fingers, kit_dir)
         script = MagicScript(self.name)
-        pitch = row.gates[1].x1 - row.gates[0].x1 if len(row.gates) > 1 else self.l + 0.38
+        pitch = row.gates[1].x1 - row.gates[0].x1 if len(row.gates) > 1 else self.l + GATE_SPACE_UM
         dummy_span = self.dummies * pitch
         row_left = dummy_span + BUS_WIDTH_UM + BUS_GAP_UM
         row_pitch = row.bbox.height + ROW_GAP_UM
@@ -95,9 +96,8 @@ class VaractorArray(Cell):
         for index in range(self.rows):
             y = index * row_pitch
             script.comment(f"ROW {index + 1}")
-            script.lines.append(f"box {row_left:g}um {y:g}um {row_left:g}um {y:g}um")
-            script.lines.append(mos_row_tcl(DEVICE, f"row{index + 1}", self.w, self.l,
-                                            self.row_fingers))
+            script.generate(row_left, y, mos_row_tcl(DEVICE, f"row{index + 1}", self.w, self.l,
+                                                     self.row_fingers))
             activ = row.activ.moved(row_left, y)
             first = row.gates[0].moved(row_left, y)
             last = row.gates[-1].moved(row_left, y)
