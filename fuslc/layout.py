@@ -18,6 +18,8 @@ MAGIC_FAULTS = (
     re.compile(r"couldn't open file"),
     re.compile(r"^No cell .* found"),
     re.compile(r"^Cell .* not found"),
+    re.compile(r"^Cell .* couldn't be read"),
+    re.compile(r"^Moving label .* to space"),
 )
 
 

@@ -27,9 +27,21 @@ def test_magic_runs_a_good_script(tmp_path):
     ("garbled.tcl", "invalid command name"),
     ("bad_layer.tcl", "Unrecognized layer"),
     ("no_output.tcl", "was not written"),
+    ("missing_cell.tcl", "couldn't be read"),
 ])
 def test_magic_fails_loudly(tmp_path, case, says):
     with pytest.raises(ToolError, match=says):
+        run_magic(copy_case(case, tmp_path), tmp_path, [case.replace(".tcl", ".gds")])
+
+
+# LISTED MISSES
+# Magic keeps a label's layer even where no such metal lies under it, and it took a layer name
+# that the kit does not have without a word, so the runner passes both scripts. The sign-off's
+# LVS sees such a port as open; the runner does not.
+@pytest.mark.xfail(reason="listed miss: a label off its metal passes the Magic runner", strict=True)
+@pytest.mark.parametrize("case", ["label_off_metal.tcl", "label_bad_layer.tcl"])
+def test_magic_catches_a_label_off_its_metal(tmp_path, case):
+    with pytest.raises(ToolError):
         run_magic(copy_case(case, tmp_path), tmp_path, [case.replace(".tcl", ".gds")])
 
 
@@ -39,9 +51,11 @@ def test_magic_missing(tmp_path):
                   magic="no-such-magic-binary")
 
 
-def test_script_that_stops_early_is_caught():
-    assert "the script did not run to its end" not in magic_faults("fuslc: layout written")
+def test_log_lines_that_mean_a_fault():
+    assert magic_faults("fuslc: layout written\nAdjusting size of label \"A\" in cell x.") == []
     assert magic_faults("Error parsing \"x.tcl\": invalid command name \"foo\"")
+    assert magic_faults("Moving label \"A\" from metal7 to space in cell gc.")
+    assert not magic_faults("Moving label \"C2\" from metal2 to via1 in cell x.")
 
 
 def test_writer_wraps_the_body_and_marks_the_end():

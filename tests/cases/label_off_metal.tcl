@@ -1,0 +1,8 @@
+load label_off_metal -silent
+box 0um 0um 1um 1um
+paint metal1
+box 3um 3um 3.2um 3.2um
+label A c metal2
+gds write label_off_metal.gds
+puts "fuslc: layout written"
+quit -noprompt
