@@ -68,3 +68,14 @@ cell, row and fault of the specification that is not built yet.
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/ | design review, the primitives' notes and the QVCO's design rules |
 | tests/ | unit tests; tests/cases holds inputs written for them |
+
+## Listed misses
+
+Test cases that fail stay in the suite as expected failures and do not fail CI.
+
+| test | what it shows |
+| --- | --- |
+| `tests/test_tools.py::test_magic_catches_a_label_off_its_metal[label_off_metal.tcl]` | a port label on Metal2 with no Metal2 under it passes the Magic runner |
+| `tests/test_tools.py::test_magic_catches_a_label_off_its_metal[label_bad_layer.tcl]` | a label on a layer name the kit does not have passes the Magic runner |
+
+In both cases the sign-off's LVS still sees the port as open.
