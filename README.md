@@ -78,4 +78,4 @@ Test cases that fail stay in the suite as expected failures and do not fail CI.
 | `tests/test_tools.py::test_magic_catches_a_label_off_its_metal[label_off_metal.tcl]` | a port label on Metal2 with no Metal2 under it passes the Magic runner |
 | `tests/test_tools.py::test_magic_catches_a_label_off_its_metal[label_bad_layer.tcl]` | a label on a layer name the kit does not have passes the Magic runner |
 
-In both cases the sign-off's LVS still sees the port as open.
+A port label with no metal under it leaves the port unconnected in the extracted layout, which the sign-off's LVS should report. No such cell was put through LVS here.
