@@ -94,15 +94,18 @@ class MagicScript:
         self.lines.append(f"box {rect.tcl()}")
         self.lines.append(f"paint {layer}")
 
+    def point(self, x, y):
+        self.lines.append(f"box {snap(x):g}um {snap(y):g}um {snap(x):g}um {snap(y):g}um")
+
     def place(self, child, name, x, y, orientation=0):
         turn = "" if orientation == 0 else f" {orientation}"
-        self.lines.append(f"box {snap(x):g}um {snap(y):g}um {snap(x):g}um {snap(y):g}um")
+        self.point(x, y)
         self.lines.append(f"getcell {child}{turn} child 0 0 parent {snap(x):g}um {snap(y):g}um")
         self.lines.append(f"identify {name}")
 
     def generate(self, x, y, command):
         """A Magic device generator call, placed with its lower left corner at (x, y)."""
-        self.lines.append(f"box {snap(x):g}um {snap(y):g}um {snap(x):g}um {snap(y):g}um")
+        self.point(x, y)
         self.lines.append(command)
 
     def label(self, text, rect, layer):
