@@ -3,6 +3,7 @@ from pathlib import Path
 
 KIT = "ihp-sg13g2"
 GRID_UM = 0.005
+CENTRED_GRID_UM = 0.01          # sizes drawn about a device's centre, half on GRID_UM
 
 # DEVICE RANGES
 NPN13G2_NX = (1, 10)            # the kit PCell's x-multiplier range
@@ -37,10 +38,10 @@ def require_int(name, value, low, high=None):
         raise ParameterError(f"{name} = {value} is outside {span}")
 
 
-def require_grid(name, value):
-    steps = round(value / GRID_UM)
-    if abs(steps * GRID_UM - value) > 1e-9:
-        raise ParameterError(f"{name} = {value} um is off the {GRID_UM} um grid")
+def require_grid(name, value, grid=GRID_UM, why=""):
+    steps = round(value / grid)
+    if abs(steps * grid - value) > 1e-9:
+        raise ParameterError(f"{name} = {value} um is off the {grid} um grid{why}")
 
 
 def pdk_root():

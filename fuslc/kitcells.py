@@ -133,23 +133,28 @@ geometry = {
     "bbox": outline(top),
     "activ": boxes(layout, top, 1, 0),
     "poly": boxes(layout, top, 5, 0),
+    "metal1": boxes(layout, top, 8, 0),
     "metal2": boxes(layout, top, 10, 0),
+    "command": command,
 }
 with open(geometry_path, "w") as handle:
     json.dump(geometry, handle, indent=1)
 """
 
-MOS_ROW_OPTIONS = "conn_gates 1 topc 1 botc 0 guard 0 full_metal 1"
+# Sources and drains stay on Metal1. The generator's own Via1 columns come within 0.15 um of its
+# Metal2 gate strap for l of 0.42 um or more and for w under 0.58 um (M2.b), so the cell joins the
+# Metal1 columns itself.
+MOS_ROW_OPTIONS = "conn_gates 1 topc 1 botc 0 guard 0 full_metal 1 viasrc 0 viadrn 0"
 
 
 @dataclass(frozen=True)
 class MosRowGeometry:
-    """One generated sg13_lv_nmos row, in um about its lower left corner."""
+    """One generated MOS row, in um about its lower left corner."""
     bbox: Rect
     activ: Rect
     gates: tuple        # poly stripes crossing the diffusion, left to right
-    gate_strap: Rect    # Metal2 over the gate contacts
-    columns: tuple      # Metal2 over each source and drain, left to right
+    gate_strap: Rect    # Metal2 over the gate contacts, tabs included
+    columns: tuple      # Metal1 over each source and drain, left to right
 
     @classmethod
     def from_json(cls, data):
@@ -163,15 +168,16 @@ class MosRowGeometry:
         poly = [rect(box) for box in data["poly"]]
         gates = tuple(sorted((p for p in poly if p.y1 < activ.y1 and p.y2 > activ.y2),
                              key=lambda p: p.x1))
+        metal1 = [rect(box) for box in data["metal1"]]
+        columns = tuple(sorted((m for m in metal1 if m.y1 < activ.y2), key=lambda m: m.x1))
         metal2 = [rect(box) for box in data["metal2"]]
-        above = [m for m in metal2 if m.y1 > activ.y2 - 0.2]
-        columns = tuple(sorted((m for m in metal2 if m.y1 < activ.y2 - 0.2),
-                               key=lambda m: m.x1))
-        if not gates or not above or len(columns) != len(gates) + 1:
+        if any(m.y1 < activ.y2 for m in metal2):
+            raise ToolError("device row has Metal2 over its diffusion")
+        if not gates or not metal2 or len(columns) != len(gates) + 1:
             raise ToolError(f"device row not recognised: {len(gates)} gates, "
-                            f"{len(columns)} columns, {len(above)} gate shapes")
-        strap = above[0]
-        for shape in above[1:]:
+                            f"{len(columns)} columns, {len(metal2)} gate shapes")
+        strap = metal2[0]
+        for shape in metal2[1:]:
             strap = strap.union(shape)
         return cls(rect(data["bbox"]), activ, gates, strap, columns)
 
@@ -188,17 +194,26 @@ def make_mos_row(device, w, l, nf, kit_dir, klayout="klayout"):
     name = f"{device}_row_w{w:g}_l{l:g}_nf{nf}".replace(".", "p")
     gds = kit_dir / f"{name}.gds"
     geometry_path = kit_dir / f"{name}.json"
-    if not geometry_path.is_file():
-        script = kit_dir / f"{name}.tcl"
-        script.write_text(
-            f"load {name} -silent\n"
-            "box 0 0 0 0\n"
-            f"{mos_row_tcl(device, 'row', w, l, nf)}\n"
-            "select top cell\n"
-            f"gds write {gds.name}\n"
-            'puts "fuslc: layout written"\n'
-            "quit -noprompt\n")
-        run_magic(script.name, kit_dir, [gds.name])
-        run_klayout(ROW_SCRIPT, kit_dir / f"{name}.py",
-                    {"gds": gds, "geometry_path": geometry_path}, [geometry_path], klayout)
+    command = mos_row_tcl(device, "row", w, l, nf)
+
+    # A row read with other generator options is drawn again.
+    if geometry_path.is_file():
+        data = json.loads(geometry_path.read_text())
+        if data.get("command") == command:
+            return MosRowGeometry.from_json(data)
+
+    script = kit_dir / f"{name}.tcl"
+    script.write_text(
+        f"load {name} -silent\n"
+        "box 0 0 0 0\n"
+        f"{command}\n"
+        "select top cell\n"
+        f"gds write {gds.name}\n"
+        'puts "fuslc: layout written"\n'
+        "quit -noprompt\n")
+    geometry_path.unlink(missing_ok=True)
+    run_magic(script.name, kit_dir, [gds.name])
+    run_klayout(ROW_SCRIPT, kit_dir / f"{name}.py",
+                {"gds": gds, "geometry_path": geometry_path, "command": command},
+                [geometry_path], klayout)
     return MosRowGeometry.from_json(json.loads(geometry_path.read_text()))

@@ -1,14 +1,30 @@
 from .cells import HbtCrossPair, VaractorArray
 
 # SIGN-OFF CELLS
-# The QVCO's first cut, with the smallest and largest instance of each primitive.
+# The QVCO's first cut, the edges of each accepted parameter range, and the parameter sets that
+# were once drawn with DRC or LVS errors.
 PRIMITIVES = (
     HbtCrossPair(nx=2, per_side=1),
     HbtCrossPair(nx=1, per_side=1),
     HbtCrossPair(nx=10, per_side=4),
+    HbtCrossPair(nx=1, per_side=4, spacing=0.31),
+    HbtCrossPair(nx=10, per_side=8, spacing=0.31),
+    HbtCrossPair(nx=2, per_side=1, spacing=5.0),
+
     VaractorArray(w=2.0, l=0.13, fingers=64, dummies=1, per_row=16),
     VaractorArray(w=2.0, l=0.13, fingers=1, dummies=1, per_row=16),
     VaractorArray(w=2.0, l=0.13, fingers=128, dummies=1, per_row=16),
+    VaractorArray(w=0.3, l=0.35, fingers=1, dummies=0, per_row=1),
+    VaractorArray(w=10.0, l=1.0, fingers=1, dummies=0, per_row=1),
+    VaractorArray(w=0.3, l=10.0, fingers=2, dummies=4, per_row=1),
+    VaractorArray(w=0.3, l=0.13, fingers=512, dummies=4, per_row=64),
+    VaractorArray(w=10.0, l=0.35, fingers=196, dummies=0, per_row=49),
+
+    VaractorArray(w=0.5, l=0.35, fingers=12, dummies=1, per_row=4),
+    VaractorArray(w=1.9, l=1.0, fingers=8, dummies=0, per_row=8),
+    VaractorArray(w=3.2, l=1.0, fingers=32, dummies=1, per_row=16),
+    VaractorArray(w=5.8, l=0.5, fingers=10, dummies=1, per_row=5),
+    VaractorArray(w=9.7, l=1.0, fingers=1, dummies=1, per_row=1),
 )
 
 

@@ -1,9 +1,19 @@
+import tomllib
+from pathlib import Path
+
 import pytest
 
 from fuslc import HbtCrossPair, KIT, ParameterError, VaractorArray
 from fuslc.kit import um_token
 from fuslc.library import PRIMITIVES, cell_names
 from fuslc.schematic import schematic_ports, symbol_ports
+
+SIGNOFF = Path(__file__).parent.parent / "signoff" / "primitives.toml"
+
+
+def signoff_cells():
+    return tomllib.loads(SIGNOFF.read_text())["library"]["cells"]
+
 
 # NAMES
 
@@ -20,10 +30,10 @@ def test_um_token(value, token):
 
 
 @pytest.mark.parametrize("first, second", [
-    (HbtCrossPair(spacing=0.5), HbtCrossPair(spacing=0.05)),
+    (HbtCrossPair(spacing=0.5), HbtCrossPair(spacing=5.0)),
     (HbtCrossPair(nx=1), HbtCrossPair(nx=2)),
     (HbtCrossPair(per_side=1), HbtCrossPair(per_side=2)),
-    (VaractorArray(w=1.5), VaractorArray(w=0.15)),
+    (VaractorArray(w=1.5), VaractorArray(w=0.3)),
     (VaractorArray(l=0.13), VaractorArray(l=1.3)),
     (VaractorArray(dummies=1), VaractorArray(dummies=2)),
     (VaractorArray(fingers=64, per_row=16), VaractorArray(fingers=64, per_row=32)),
@@ -42,13 +52,16 @@ def test_sign_off_cells_have_unique_names():
 @pytest.mark.parametrize("values", [
     {"nx": 0}, {"nx": 11}, {"per_side": 0}, {"per_side": 9},
     {"spacing": -0.005}, {"spacing": 0.001}, {"nx": 2.0}, {"nx": True},
+    {"spacing": 0.005}, {"spacing": 0.305}, {"spacing": 5.005},
 ])
 def test_pair_refuses(values):
     with pytest.raises(ParameterError):
         HbtCrossPair(**values)
 
 
-@pytest.mark.parametrize("values", [{"nx": 1}, {"nx": 10}, {"per_side": 8}, {"spacing": 0.005}])
+@pytest.mark.parametrize("values", [
+    {"nx": 1}, {"nx": 10}, {"per_side": 8}, {"spacing": 0}, {"spacing": 0.31}, {"spacing": 5.0},
+])
 def test_pair_accepts_the_edges(values):
     HbtCrossPair(**values)
 
@@ -57,6 +70,7 @@ def test_pair_accepts_the_edges(values):
     {"w": 0.145}, {"w": 10.005}, {"l": 0.125}, {"l": 10.005}, {"w": 1.001},
     {"fingers": 0}, {"fingers": 513}, {"dummies": -1}, {"dummies": 5},
     {"per_row": 0}, {"per_row": 65}, {"fingers": 24, "per_row": 16},
+    {"w": 0.29}, {"w": 0.305}, {"l": 0.135},
 ])
 def test_varactor_refuses(values):
     with pytest.raises(ParameterError):
@@ -64,11 +78,76 @@ def test_varactor_refuses(values):
 
 
 @pytest.mark.parametrize("values", [
-    {"w": 0.15}, {"w": 10.0}, {"l": 0.13}, {"fingers": 1}, {"fingers": 512, "per_row": 64},
-    {"dummies": 0}, {"dummies": 4}, {"fingers": 12, "per_row": 16},
+    {"w": 0.3}, {"w": 10.0}, {"l": 0.13}, {"l": 10.0}, {"fingers": 1},
+    {"fingers": 512, "per_row": 64, "w": 0.3}, {"dummies": 0}, {"dummies": 4},
+    {"fingers": 12, "per_row": 16}, {"w": 10, "l": 0.35, "fingers": 196, "per_row": 49, "dummies": 0},
 ])
 def test_varactor_accepts_the_edges(values):
     VaractorArray(**values)
+
+
+# NARROWED RANGES
+# Each case lies just past a range that was narrowed because the layout broke a rule there.
+NARROWED = [
+    pytest.param(HbtCrossPair, {"nx": 1, "per_side": 4, "spacing": 0.25}, "pSD.b",
+                 id="hbt_xpair_nx1_n4_s025"),
+    pytest.param(HbtCrossPair, {"nx": 9, "per_side": 4, "spacing": 0.25}, "pSD.b",
+                 id="hbt_xpair_nx9_n4_s025"),
+    pytest.param(HbtCrossPair, {"spacing": 0.305}, "pSD.b", id="pair_spacing_0p305"),
+    pytest.param(HbtCrossPair, {"spacing": 0.005}, "pSD.b", id="pair_spacing_0p005"),
+    pytest.param(HbtCrossPair, {"spacing": 5.005}, "outside", id="pair_spacing_5p005"),
+    pytest.param(VaractorArray, {"w": 0.29}, "Cnt.a", id="varactor_w_0p29"),
+    pytest.param(VaractorArray, {"w": 0.305}, "0.01 um grid", id="varactor_w_0p305"),
+    pytest.param(VaractorArray, {"l": 0.415}, "0.01 um grid", id="varactor_l_0p415"),
+    pytest.param(VaractorArray, {"w": 10, "l": 0.35, "fingers": 200, "per_row": 50,
+                                 "dummies": 0}, "LU.b", id="varactor_w10_l035_f200_d0_r50"),
+    pytest.param(VaractorArray, {"w": 10, "l": 0.35, "fingers": 196, "per_row": 49,
+                                 "dummies": 1}, "LU.b", id="varactor_w10_l035_f196_d1_r49"),
+]
+
+
+@pytest.mark.parametrize("cell, values, rule", NARROWED)
+def test_narrowed_range_is_refused_before_any_file(cell, values, rule, tmp_path):
+    with pytest.raises(ParameterError, match=rule):
+        cell(**values).build(tmp_path)
+    assert list(tmp_path.iterdir()) == []
+
+
+# Parameter sets that were drawn with DRC or LVS errors before the repair, now sign-off cells.
+ONCE_BROKEN = ["varactor_w05_l035_f12_d1_r4", "varactor_w1p9_l1_f8_d0_r8",
+               "varactor_w3p2_l1_f32_d1_r16", "varactor_w5p8_l05_f10_d1_r5",
+               "varactor_w9p7_l1_f1_d1_r1"]
+
+
+@pytest.mark.parametrize("name", ONCE_BROKEN)
+def test_once_broken_sets_are_sign_off_cells(name):
+    assert name in cell_names()
+    assert name in signoff_cells()
+
+
+def test_sign_off_runs_every_library_cell():
+    assert signoff_cells() == cell_names()
+
+
+# LATCH-UP REACH
+
+
+def test_latchup_reach_by_hand():
+    # 49 fingers of l = 0.35 um: 49 x 0.73 + 0.30 = 36.07 um of diffusion, whose middle lies
+    # 0.6 + 0.5 + 18.035 um from the ring's inner edge beyond the 0.6 um ring gap. Four rows of
+    # 10.55 um with 0.6 um between them put the middle 22.3 um up, so the reach is across.
+    cell = VaractorArray(w=10, l=0.35, fingers=196, dummies=0, per_row=49)
+    assert cell.latchup_reach() == pytest.approx(0.6 + 1.1 + 36.07 / 2)
+
+
+@pytest.mark.parametrize("values, across, height", [
+    ({"w": 0.3, "fingers": 64, "per_row": 64, "dummies": 0}, 1.1 + (64 * 0.51 + 0.3) / 2,
+     0.4 + 0.85 + 0.2),
+    ({"w": 10, "fingers": 1, "per_row": 1, "dummies": 0}, 1.1 + 0.81 / 2, 0.4 + 10.55 + 0.2),
+])
+def test_latchup_reach_takes_the_nearer_side(values, across, height):
+    reach = VaractorArray(**values).latchup_reach()
+    assert reach == pytest.approx(0.6 + min(across, height / 2))
 
 
 @pytest.mark.parametrize("cell", [HbtCrossPair, VaractorArray])

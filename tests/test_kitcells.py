@@ -1,6 +1,9 @@
+import json
+
 import pytest
 
-from fuslc import ParameterError, ToolError
+from fuslc import ParameterError, ToolError, VaractorArray
+from fuslc.layout import Rect
 from fuslc.kitcells import MosRowGeometry, NpnGeometry, make_mos_row, make_npn13g2
 
 
@@ -40,9 +43,55 @@ def test_mos_row_geometry(tmp_path):
     assert len(row.gates) == 4 and len(row.columns) == 5
     assert row.activ.height == pytest.approx(2.0)
     assert row.gate_strap.y1 > row.activ.y2
+    assert all(column.y1 < row.activ.y2 < row.gate_strap.y1 for column in row.columns)
 
 
-def test_mos_row_geometry_refuses_a_second_diffusion():
-    data = {"bbox": [0, 0, 3, 3], "activ": [[0, 0, 1, 1], [2, 0, 3, 1]], "poly": [], "metal2": []}
-    with pytest.raises(ToolError, match="2 diffusions"):
+@pytest.mark.parametrize("w, l, nf", [(0.3, 0.13, 64), (10, 0.35, 49), (1.9, 1, 8), (0.5, 10, 1)])
+def test_generated_row_matches_the_latchup_estimate(w, l, nf, tmp_path):
+    row = make_mos_row("sg13_lv_nmos", w, l, nf, tmp_path)
+    cell = VaractorArray(w=w, l=l, fingers=nf, per_row=nf, dummies=1)
+    pitch = row.gates[1].x1 - row.gates[0].x1 if nf > 1 else l + 0.38
+    drawn = cell.latchup_reach(pitch, row.activ.width, row.bbox.height)
+    assert drawn == pytest.approx(cell.latchup_reach(), abs=1e-6)
+
+
+def test_mos_row_drawn_again_for_other_options(tmp_path):
+    make_mos_row("sg13_lv_nmos", 1, 0.13, 2, tmp_path)
+    geometry = tmp_path / "sg13_lv_nmos_row_w1_l0p13_nf2.json"
+    data = json.loads(geometry.read_text())
+    data["command"] = data["command"].replace("viasrc 0 viadrn 0", "")
+    data["activ"] = []
+    geometry.write_text(json.dumps(data))
+    row = make_mos_row("sg13_lv_nmos", 1, 0.13, 2, tmp_path)
+    assert len(row.columns) == 3
+    assert "viasrc 0" in json.loads(geometry.read_text())["command"]
+
+
+ROW = {"bbox": [0, 0, 3, 3], "activ": [[0, 0.2, 1.5, 2]], "poly": [[0.5, 0, 0.7, 2.5]],
+       "metal1": [[0.1, 0.3, 0.4, 1.9], [0.8, 0.3, 1.1, 1.9], [0.2, 2.2, 1, 2.4]],
+       "metal2": [[0.2, 2.2, 1, 2.4]]}
+
+
+def test_mos_row_geometry_reads_a_plain_row():
+    row = MosRowGeometry.from_json(ROW)
+    assert len(row.gates) == 1 and len(row.columns) == 2
+    assert row.gate_strap == Rect(0.2, 2.2, 1, 2.4)
+
+
+@pytest.mark.parametrize("change, says", [
+    ({"activ": [[0, 0, 1, 1], [2, 0, 3, 1]]}, "2 diffusions"),
+    ({"metal2": [[0.2, 2.2, 1, 2.4], [0.1, 0.3, 0.4, 1.9]]}, "Metal2 over its diffusion"),
+    ({"metal1": [[0.1, 0.3, 0.4, 1.9], [0.2, 2.2, 1, 2.4]]}, "1 columns"),
+    ({"metal2": []}, "0 gate shapes"),
+    ({"poly": []}, "0 gates"),
+])
+def test_mos_row_geometry_refuses_what_it_does_not_know(change, says):
+    with pytest.raises(ToolError, match=says):
+        MosRowGeometry.from_json(dict(ROW, **change))
+
+
+def test_mos_row_geometry_refuses_a_missing_layer():
+    data = dict(ROW)
+    del data["metal1"]
+    with pytest.raises(KeyError):
         MosRowGeometry.from_json(data)
