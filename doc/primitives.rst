@@ -27,13 +27,16 @@ which puts the centroids of both sides at the middle of the row.
   and E2 in its upper half, each with Via2 only onto its own side's emitter Metal2.
 - A ring of substrate ties 1 um outside the device outlines is the SUB port and keeps the cell
   clean of LU.b.
+- The PCell's pSD layer is exactly its outline. Two devices therefore either abut, which merges
+  their pSD, or stand at least 0.31 um apart (pSD.b). A spacing between 0 and 0.31 um left a pSD
+  notch in the kit's deck (7 markers in ``hbt_xpair_nx1_n4_s025``) and is refused.
 
 .. list-table:: Parameters
    :header-rows: 1
 
    * - field
      - meaning
-     - range
+     - accepted range
    * - ``nx``
      - npn13G2 emitter count Nx of every device
      - 1 to 10 (the PCell's range)
@@ -42,7 +45,7 @@ which puts the centroids of both sides at the middle of the row.
      - 1 to 8
    * - ``spacing``
      - gap between device outlines, um
-     - 0 or more, on the 5 nm grid
+     - 0, or 0.31 to 5 on the 5 nm grid
 
 .. list-table:: Ports
    :header-rows: 1
@@ -58,9 +61,36 @@ which puts the centroids of both sides at the middle of the row.
    * - SUB
      - substrate ring (Metal1)
 
-Signed-off instances are ``hbt_xpair_nx2_n1_s0`` (the QVCO's first cut, 221.5 um2),
-``hbt_xpair_nx1_n1_s0`` (181.4 um2) and ``hbt_xpair_nx10_n4_s0`` (the largest, ABBABBAB with
-Nx = 10, 2064.5 um2). All three pass DRC, LVS and extraction in the sign-off run.
+Every cell below is in signoff/primitives.toml and passed DRC, LVS and extraction in the
+clean-clone run of .ci/run at commit 07457b3, which gave the areas. These cells hold the edges of
+each range, and tests/test_cells.py holds a case just past each edge, which must raise
+``ParameterError`` before any file is written.
+
+.. list-table:: Sign-off cells of the pair
+   :header-rows: 1
+
+   * - cell
+     - area (um2)
+     - holds
+   * - ``hbt_xpair_nx2_n1_s0``
+     - 221.5
+     - the QVCO's first cut
+   * - ``hbt_xpair_nx1_n1_s0``
+     - 181.4
+     - smallest Nx and per_side, spacing 0
+   * - ``hbt_xpair_nx10_n4_s0``
+     - 2064.5
+     - largest Nx, ABBABBAB abutted
+   * - ``hbt_xpair_nx1_n4_s031``
+     - 641.5
+     - smallest spacing above 0
+   * - ``hbt_xpair_nx10_n8_s031``
+     - 4143.6
+     - largest Nx and per_side at the smallest spacing above 0
+   * - ``hbt_xpair_nx2_n1_s5``
+     - 275.8
+     - largest spacing
+
 The pair has no bench yet. Its transit frequency and offset rows belong to the HBT differential
 pair, which comes next.
 
@@ -75,11 +105,18 @@ rfmode = 1 so that the kit's model includes the gate resistance.
 
 - The generator's gate strap (Metal1 and Metal2) runs along the top of each row and goes left to a
   Metal3 bus, the G port.
-- A Metal2 plate over the source and drain columns of each row goes right to a second Metal3 bus,
-  the T port. It stops 0.25 um below the gate strap (M2.e).
+- Sources and drains stay on the generator's Metal1 columns, which run down past the gate ends to
+  a Metal1 bar below the row. The bar goes right to a Via1 and Via2 pad on a second Metal3 bus, the
+  T port. No metal of T lies over the gates, so the only fixed capacitance between G and T is the
+  device's own and the columns' fringe.
+- The generator is called with its source and drain vias off. Its own Via1 columns came within
+  0.15 um of its Metal2 gate strap for l of 0.42 um and more and for w under 0.58 um (M2.b), and a
+  Metal2 plate on them was too thin for a Via2 at w = 0.5 um, which left each row of
+  ``varactor_w05_l035_f12_d1_r4`` apart from T.
 - The dummies are poly stripes at the gate pitch, 0.07 um beyond each end of each row's diffusion
-  (Gat.d). They lie on field oxide, so they keep the outer fingers' poly surroundings without adding
-  a device to the netlist. They float and appear in the extracted netlist as two small nets.
+  (Gat.d), over the full row height so that the smallest finger keeps Gat.e. They lie on field
+  oxide, so they keep the outer fingers' poly surroundings without adding a device to the
+  netlist. They float and appear in the extracted netlist as small nets.
 - A ring of substrate ties 0.6 um outside the buses is the SUB port.
 
 .. list-table:: Parameters
@@ -87,10 +124,13 @@ rfmode = 1 so that the kit's model includes the gate resistance.
 
    * - field
      - meaning
-     - range
-   * - ``w``, ``l``
-     - finger width and length, um
-     - w 0.15 to 10, l 0.13 to 10, on the 5 nm grid
+     - accepted range
+   * - ``w``
+     - finger width, um
+     - 0.3 to 10 on the 10 nm grid
+   * - ``l``
+     - finger length, um
+     - 0.13 to 10 on the 10 nm grid
    * - ``fingers``
      - active fingers
      - 1 to 512, whole rows when more than one row
@@ -100,6 +140,17 @@ rfmode = 1 so that the kit's model includes the gate resistance.
    * - ``per_row``
      - fingers in a full row
      - 1 to 64
+
+Three limits come from the layout rather than from the kit's model range.
+
+- A finger narrower than 0.3 um cannot hold a source and drain contact with its diffusion
+  enclosure (Cnt.a and Cnt.c), and the generator then draws a dogbone diffusion.
+- The generator draws each finger about its centre, so w and l must lie on the 10 nm grid. With
+  w = 0.305 um and l = 0.415 um it drew 0.31 um and 0.42 um, and LVS failed on the sizes.
+- The middle of the array must lie within 20 um of its substrate ring (LU.b). The cell estimates
+  that distance from w, l, fingers a row, dummies and rows before it draws anything, and checks it
+  again on the generated row. The kit's deck only reports a diffusion that lies wholly beyond
+  20 um of a tie, so a long row passes it either way (signoff/pending, scope:drc:latchup_reach).
 
 .. list-table:: Ports
    :header-rows: 1
@@ -113,9 +164,55 @@ rfmode = 1 so that the kit's model includes the gate resistance.
    * - SUB
      - substrate ring (Metal1)
 
-Signed-off instances are ``varactor_w2_l013_f64_d1_r16`` (the QVCO's first cut, four rows of 16,
-197.1 um2), ``varactor_w2_l013_f1_d1_r16`` (33.0 um2) and ``varactor_w2_l013_f128_d1_r16``
-(eight rows of 16, 364.4 um2).
+Every cell below passed DRC, LVS and extraction in the same run. The last five were drawn
+with DRC or LVS errors before the source and drain comb replaced the Metal2 plate, and are kept
+as cells.
+
+.. list-table:: Sign-off cells of the varactor array
+   :header-rows: 1
+
+   * - cell
+     - area (um2)
+     - holds
+   * - ``varactor_w2_l013_f64_d1_r16``
+     - 214.1
+     - the QVCO's first cut, four rows of 16
+   * - ``varactor_w2_l013_f1_d1_r16``
+     - 36.9
+     - one finger, the bench's unit
+   * - ``varactor_w2_l013_f128_d1_r16``
+     - 392.7
+     - eight rows of 16
+   * - ``varactor_w03_l035_f1_d0_r1``
+     - 22.6
+     - smallest w, l = 0.35 um, one finger a row, no dummies
+   * - ``varactor_w10_l1_f1_d0_r1``
+     - 87.1
+     - largest w, l = 1 um, one finger a row, no dummies
+   * - ``varactor_w03_l10_f2_d4_r1``
+     - 531.0
+     - largest l, most dummies, two rows
+   * - ``varactor_w03_l013_f512_d4_r64``
+     - 588.0
+     - smallest w and l, most fingers, fingers a row and dummies
+   * - ``varactor_w10_l035_f196_d0_r49``
+     - 1920.1
+     - the LU.b edge, middle 19.7 um from the ring (one more finger a row gives 20.1 um)
+   * - ``varactor_w05_l035_f12_d1_r4``
+     - 69.8
+     - once: 15 of M2.b, rows not joined to T
+   * - ``varactor_w1p9_l1_f8_d0_r8``
+     - 88.9
+     - once: 9 of M2.b
+   * - ``varactor_w3p2_l1_f32_d1_r16``
+     - 334.1
+     - once: 34 of M2.b
+   * - ``varactor_w5p8_l05_f10_d1_r5``
+     - 183.0
+     - once: 12 of M2.b
+   * - ``varactor_w9p7_l1_f1_d1_r1``
+     - 122.0
+     - once: 2 of M2.b
 
 Bench
 ~~~~~
@@ -134,8 +231,11 @@ against the hand result of a series RC (tests/test_varactor_measure.py).
 Results
 ~~~~~~~
 
-Extracted, from ``signoff run signoff/primitives.toml`` at commit 7b90340. Both rows are stretch
-rows of the specification (cv_ratio at least 1.8, q_min at least 4), and both are met.
+Extracted, from ``signoff run signoff/primitives.toml`` in the clean-clone run of .ci/run at
+commit 07457b3, which also gave the areas above. Both rows are stretch rows of the specification
+(cv_ratio at least 1.8, q_min at least 4), and both are met. The Metal1 comb lowered Cmin by about
+5 % against the Metal2 plate that it replaced (109.1 fF at tt at commit 7b90340), which raised
+cv_ratio, and the smaller lossless wiring capacitance lowered q_min a little.
 
 .. list-table:: varactor_w2_l013_f64_d1_r16, extracted
    :header-rows: 1
@@ -147,32 +247,33 @@ rows of the specification (cv_ratio at least 1.8, q_min at least 4), and both ar
      - q_min
      - gate-to-channel V at q_min
    * - tt
-     - 230.4
-     - 109.1
-     - 2.112
-     - 6.93
+     - 225.4
+     - 104.1
+     - 2.165
+     - 6.75
      - 0.6
    * - slow_hot
-     - 218.6
-     - 106.7
-     - 2.049
-     - 7.43
+     - 213.6
+     - 101.7
+     - 2.100
+     - 7.23
      - 0.6
    * - fast_cold
-     - 242.8
-     - 111.4
-     - 2.179
-     - 6.12
+     - 237.8
+     - 106.4
+     - 2.234
+     - 5.94
      - 0.5
    * - slow_cold
-     - 226.1
-     - 107.1
-     - 2.111
-     - 5.81
+     - 221.1
+     - 102.1
+     - 2.165
+     - 5.64
      - 0.6
 
-Schematic, from ``signoff sim signoff/primitives.toml varactor --schematic`` at commit 7b90340.
-On the schematic q_min is only 0.05 above its limit at slow_cold.
+Schematic, from ``signoff sim signoff/primitives.toml varactor --schematic`` at commit 07457b3.
+The schematic did not change with the layout, and the figures equal those at commit 7b90340. On
+the schematic q_min is only 0.05 above its limit at slow_cold.
 
 .. list-table:: varactor_w2_l013_f64_d1_r16, schematic
    :header-rows: 1
@@ -211,7 +312,8 @@ On the schematic q_min is only 0.05 above its limit at slow_cold.
 Extracted finger against its schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The single-finger cell was compared at tt and 60 GHz in the same two runs. A third run repeated
+The single-finger cell was compared at tt and 60 GHz in the same two runs. A third run, at
+commit 7b90340, repeated
 the schematic run's deck with ``pre_layout=0`` added to the device, which is the model form that
 the sign-off's extraction writes.
 
@@ -231,18 +333,18 @@ the sign-off's extraction writes.
      - 1.35
      - 6.13
    * - extracted (rfmode = 1, pre_layout = 0, wiring capacitance)
-     - 4.11
-     - 2.21
-     - 8.07
+     - 4.02
+     - 2.13
+     - 7.89
 
-The extracted finger is 10 % below its schematic at Cmax, 5 % above it at Cmin, and its Q is
-77 % higher, so the two do not agree within the 5 % that the varactor compare asks for. Note that
+The extracted finger is 12 % below its schematic at Cmax, 1 % above it at Cmin, and its Q is
+73 % higher, so the two do not agree within the 5 % that the varactor compare asks for. Note that
 the sign-off's extraction keeps rfmode = 1 on every varactor finger and adds ``pre_layout=0``.
 With pre_layout = 0 the kit's model drops the overlap and fringe capacitance that it adds for a
 pre-layout schematic, and the extraction adds Magic's wiring capacitance instead (0.54 fF from G
-to SUB and 0.30 fF from G to T for the single finger, mostly the buses and the ring). That wiring
-capacitance is lossless, which raises the Q. For the 64-finger array the extracted Cmax is 21 %
-and Cmin 19 % below the schematic.
+to SUB and 0.18 fF from G to T for the single finger, mostly the buses and the ring). That wiring
+capacitance is lossless, which raises the Q. For the 64-finger array the extracted Cmax and Cmin
+are both 23 % below the schematic.
 
 The tank study must therefore take the varactor from the extracted form, not from the schematic.
 The compare within 5 % stays open until our own extraction exists, and is listed under

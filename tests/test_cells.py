@@ -3,7 +3,10 @@ from pathlib import Path
 
 import pytest
 
-from fuslc import HbtCrossPair, KIT, ParameterError, VaractorArray
+from fuslc import HbtCrossPair, KIT, ParameterError, ToolError, VaractorArray
+from fuslc.cells import varactor
+from fuslc.kitcells import MosRowGeometry
+from fuslc.layout import Rect
 from fuslc.kit import um_token
 from fuslc.library import PRIMITIVES, cell_names
 from fuslc.schematic import schematic_ports, symbol_ports
@@ -80,7 +83,8 @@ def test_varactor_refuses(values):
 @pytest.mark.parametrize("values", [
     {"w": 0.3}, {"w": 10.0}, {"l": 0.13}, {"l": 10.0}, {"fingers": 1},
     {"fingers": 512, "per_row": 64, "w": 0.3}, {"dummies": 0}, {"dummies": 4},
-    {"fingers": 12, "per_row": 16}, {"w": 10, "l": 0.35, "fingers": 196, "per_row": 49, "dummies": 0},
+    {"fingers": 12, "per_row": 16},
+    {"w": 10, "l": 0.35, "fingers": 196, "per_row": 49, "dummies": 0},
 ])
 def test_varactor_accepts_the_edges(values):
     VaractorArray(**values)
@@ -197,3 +201,25 @@ def test_pair_cross_connection():
             assert (pins["C"], pins["B"], pins["E"]) == ("C1", "C2", "E1")
         else:
             assert (pins["C"], pins["B"], pins["E"]) == ("C2", "C1", "E2")
+
+
+def fake_row(extra):
+    """A generated row of 49 fingers of l = 0.35 um whose diffusion is `extra` um wider."""
+    width = 49 * 0.73 + 0.30 + extra
+    column = Rect(0.02, 0.25, 0.32, 10.11)
+    return MosRowGeometry(bbox=Rect(0, 0, width, 10.55), activ=Rect(0, 0.18, width, 10.18),
+                          gates=(Rect(0.34, 0, 0.69, 10.3), Rect(1.07, 0, 1.42, 10.3)),
+                          gate_strap=Rect(0.15, 10.3, width - 0.15, 10.5),
+                          columns=(column, column.moved(0.73, 0), column.moved(1.46, 0)))
+
+
+@pytest.mark.parametrize("extra, fails", [(0.5, False), (0.6, True)])
+def test_drawn_row_is_held_to_latchup_reach(monkeypatch, extra, fails):
+    # The estimate gives 19.735 um, so 0.53 um more diffusion (half of it across) reaches 20 um.
+    monkeypatch.setattr(varactor, "make_mos_row", lambda *args: fake_row(extra))
+    cell = VaractorArray(w=10, l=0.35, fingers=196, dummies=0, per_row=49)
+    if fails:
+        with pytest.raises(ToolError, match="LU.b"):
+            cell.layout("unused")
+    else:
+        assert cell.layout("unused").shapes

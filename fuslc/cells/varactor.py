@@ -49,7 +49,8 @@ class VaractorArray(Cell):
         require_range("finger length l (um)", self.l, LV_NMOS_L_UM)
         if self.w < W_MIN_UM:
             raise ParameterError(f"finger width w = {self.w} um is under {W_MIN_UM:g} um, the "
-                                 f"source-drain contact with its diffusion enclosure (Cnt.a, Cnt.c)")
+                                 f"source-drain contact with its diffusion enclosure "
+                                 f"(Cnt.a, Cnt.c)")
         centred = ", because the generator draws each finger about its centre"
         require_grid("w", self.w, CENTRED_GRID_UM, centred)
         require_grid("l", self.l, CENTRED_GRID_UM, centred)

@@ -15,9 +15,10 @@ series-coupled quadrature VCO and the capless LDO that supplies it, both still t
 
 A cell's name carries every parameter that changes the drawing, for example
 `varactor_w2_l013_f64_d1_r16` (w = 2 um, l = 0.13 um, 64 fingers, one dummy at each row end, 16
-fingers a row). Parameters outside the kit's range, or a kit other than ihp-sg13g2, raise
-`ParameterError` before any file is written. doc/primitives.rst describes each cell and its
-figures.
+fingers a row). Parameters outside a cell's accepted range, or a kit other than ihp-sg13g2, raise
+`ParameterError` before any file is written. Each range is the kit's, narrowed where the layout
+would break a rule of the kit's deck. doc/primitives.rst describes each cell, its ranges, the
+sign-off cells at their edges and its figures.
 
 ```python
 from fuslc import VaractorArray
