@@ -29,7 +29,8 @@ which puts the centroids of both sides at the middle of the row.
   clean of LU.b.
 - The PCell's pSD layer is exactly its outline. Two devices therefore either abut, which merges
   their pSD, or stand at least 0.31 um apart (pSD.b). A spacing between 0 and 0.31 um left a pSD
-  notch in the kit's deck (7 markers in ``hbt_xpair_nx1_n4_s025``) and is refused.
+  notch in the kit's deck (7 markers in ``hbt_xpair_nx1_n4_s025``) and is refused. Spacings
+  above 5 um are refused too, because no sign-off cell holds them.
 
 .. list-table:: Parameters
    :header-rows: 1
@@ -149,7 +150,7 @@ Three limits come from the layout rather than from the kit's model range.
   w = 0.305 um and l = 0.415 um it drew 0.31 um and 0.42 um, and LVS failed on the sizes.
 - The middle of the array must lie within 20 um of its substrate ring (LU.b). The cell estimates
   that distance from w, l, fingers a row, dummies and rows before it draws anything, and checks it
-  again on the generated row. The kit's deck only reports a diffusion that lies wholly beyond
+  again on the generated row. A reach of exactly 20 um is accepted. The kit's deck only reports a diffusion that lies wholly beyond
   20 um of a tie, so a long row passes it either way (signoff/pending, scope:drc:latchup_reach).
 
 .. list-table:: Ports
@@ -197,7 +198,11 @@ as cells.
      - smallest w and l, most fingers, fingers a row and dummies
    * - ``varactor_w10_l035_f196_d0_r49``
      - 1920.1
-     - the LU.b edge, middle 19.7 um from the ring (one more finger a row gives 20.1 um)
+     - the LU.b edge across the rows, middle 19.74 um from the ring (one more finger a row gives
+       20.10 um)
+   * - ``varactor_w8p54_l10_f16_d0_r4``
+     - 1919.2
+     - the LU.b edge along the bus, middle 19.98 um from the ring (w = 8.56 um gives 20.02 um)
    * - ``varactor_w05_l035_f12_d1_r4``
      - 69.8
      - once: 15 of M2.b, rows not joined to T

@@ -19,6 +19,7 @@ PRIMITIVES = (
     VaractorArray(w=0.3, l=10.0, fingers=2, dummies=4, per_row=1),
     VaractorArray(w=0.3, l=0.13, fingers=512, dummies=4, per_row=64),
     VaractorArray(w=10.0, l=0.35, fingers=196, dummies=0, per_row=49),
+    VaractorArray(w=8.54, l=10.0, fingers=16, dummies=0, per_row=4),
 
     VaractorArray(w=0.5, l=0.35, fingers=12, dummies=1, per_row=4),
     VaractorArray(w=1.9, l=1.0, fingers=8, dummies=0, per_row=8),

@@ -85,6 +85,7 @@ def test_varactor_refuses(values):
     {"fingers": 512, "per_row": 64, "w": 0.3}, {"dummies": 0}, {"dummies": 4},
     {"fingers": 12, "per_row": 16},
     {"w": 10, "l": 0.35, "fingers": 196, "per_row": 49, "dummies": 0},
+    {"w": 8.54, "l": 10, "fingers": 16, "per_row": 4, "dummies": 0},
 ])
 def test_varactor_accepts_the_edges(values):
     VaractorArray(**values)
@@ -107,6 +108,11 @@ NARROWED = [
                                  "dummies": 0}, "LU.b", id="varactor_w10_l035_f200_d0_r50"),
     pytest.param(VaractorArray, {"w": 10, "l": 0.35, "fingers": 196, "per_row": 49,
                                  "dummies": 1}, "LU.b", id="varactor_w10_l035_f196_d1_r49"),
+    pytest.param(VaractorArray, {"w": 8.56, "l": 10, "fingers": 16, "per_row": 4, "dummies": 0},
+                 "LU.b", id="varactor_w8p56_l10_f16_d0_r4"),
+    pytest.param(HbtCrossPair, {"spacing": float("nan")}, "finite", id="pair_spacing_nan"),
+    pytest.param(VaractorArray, {"w": float("inf")}, "finite", id="varactor_w_inf"),
+    pytest.param(VaractorArray, {"l": "0.13"}, "number", id="varactor_l_text"),
 ]
 
 
@@ -136,6 +142,15 @@ def test_sign_off_runs_every_library_cell():
 # LATCH-UP REACH
 
 
+@pytest.mark.parametrize("values", [
+    {"w": 10, "l": 3.25, "fingers": 40, "per_row": 10, "dummies": 0},
+    {"w": 10, "l": 0.17, "fingers": 232, "per_row": 58, "dummies": 4},
+    {"w": 8.55, "l": 10, "fingers": 16, "per_row": 4, "dummies": 0},
+])
+def test_latchup_reach_of_exactly_20_um_is_accepted(values):
+    assert VaractorArray(**values).latchup_reach() == pytest.approx(20.0)
+
+
 def test_latchup_reach_by_hand():
     # 49 fingers of l = 0.35 um: 49 x 0.73 + 0.30 = 36.07 um of diffusion, whose middle lies
     # 0.6 + 0.5 + 18.035 um from the ring's inner edge beyond the 0.6 um ring gap. Four rows of
@@ -159,6 +174,13 @@ def test_wrong_kit_is_refused_before_any_file(cell, tmp_path):
     with pytest.raises(ParameterError, match="nokit"):
         cell(kit="nokit").build(tmp_path)
     assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("spacing", [0, -0.0])
+def test_zero_spacing_gives_one_cell(spacing):
+    cell = HbtCrossPair(spacing=spacing)
+    assert cell.name == "hbt_xpair_nx2_n1_s0"
+    assert cell.schematic().text() == HbtCrossPair(spacing=0.0).schematic().text()
 
 
 def test_kit_name():
@@ -214,12 +236,13 @@ def fake_row(extra):
 
 
 @pytest.mark.parametrize("extra, fails", [(0.5, False), (0.6, True)])
-def test_drawn_row_is_held_to_latchup_reach(monkeypatch, extra, fails):
+def test_drawn_row_is_held_to_latchup_reach(monkeypatch, extra, fails, tmp_path):
     # The estimate gives 19.735 um, so 0.53 um more diffusion (half of it across) reaches 20 um.
     monkeypatch.setattr(varactor, "make_mos_row", lambda *args: fake_row(extra))
     cell = VaractorArray(w=10, l=0.35, fingers=196, dummies=0, per_row=49)
     if fails:
         with pytest.raises(ToolError, match="LU.b"):
-            cell.layout("unused")
+            cell.build(tmp_path)
+        assert [path for path in tmp_path.rglob("*") if path.is_file()] == []
     else:
-        assert cell.layout("unused").shapes
+        assert cell.layout(tmp_path).shapes

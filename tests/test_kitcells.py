@@ -2,7 +2,8 @@ import json
 
 import pytest
 
-from fuslc import ParameterError, ToolError, VaractorArray
+from fuslc import ParameterError, ToolError
+from fuslc.cells.varactor import GATE_SPACE_UM, ROW_ENDS_UM, ROW_MARGIN_UM
 from fuslc.layout import Rect
 from fuslc.kitcells import MosRowGeometry, NpnGeometry, make_mos_row, make_npn13g2
 
@@ -46,13 +47,14 @@ def test_mos_row_geometry(tmp_path):
     assert all(column.y1 < row.activ.y2 < row.gate_strap.y1 for column in row.columns)
 
 
-@pytest.mark.parametrize("w, l, nf", [(0.3, 0.13, 64), (10, 0.35, 49), (1.9, 1, 8), (0.5, 10, 1)])
+@pytest.mark.parametrize("w, l, nf", [(0.3, 0.13, 64), (10, 0.35, 49), (1.9, 1, 8), (0.5, 10, 1),
+                                      (8.54, 10, 4), (10, 3.25, 10)])
 def test_generated_row_matches_the_latchup_estimate(w, l, nf, tmp_path):
     row = make_mos_row("sg13_lv_nmos", w, l, nf, tmp_path)
-    cell = VaractorArray(w=w, l=l, fingers=nf, per_row=nf, dummies=1)
-    pitch = row.gates[1].x1 - row.gates[0].x1 if nf > 1 else l + 0.38
-    drawn = cell.latchup_reach(pitch, row.activ.width, row.bbox.height)
-    assert drawn == pytest.approx(cell.latchup_reach(), abs=1e-6)
+    if nf > 1:
+        assert row.gates[1].x1 - row.gates[0].x1 == pytest.approx(l + GATE_SPACE_UM, abs=1e-6)
+    assert row.activ.width == pytest.approx(nf * (l + GATE_SPACE_UM) + ROW_ENDS_UM, abs=1e-6)
+    assert row.bbox.height == pytest.approx(w + ROW_MARGIN_UM, abs=1e-6)
 
 
 def test_mos_row_drawn_again_for_other_options(tmp_path):

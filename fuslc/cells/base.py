@@ -1,5 +1,8 @@
+import math
 from dataclasses import asdict, fields
 from pathlib import Path
+
+from ..kit import ParameterError
 
 from ..layout import run_magic
 from ..schematic import netlist, symbol_text
@@ -22,6 +25,21 @@ class Cell:
 
     def layout(self, kit_dir):
         raise NotImplementedError
+
+    def settle_numbers(self):
+        """Hold every float field to a finite number stored as a float.
+
+        0, 0.0 and -0.0 must give one cell name and one set of views, so each is stored as 0.0.
+        """
+        for field in fields(self):
+            if field.type not in (float, "float"):
+                continue
+            value = getattr(self, field.name)
+            if isinstance(value, bool) or not isinstance(value, (int, float)):
+                raise ParameterError(f"{field.name} must be a number, not {value!r}")
+            if not math.isfinite(value):
+                raise ParameterError(f"{field.name} = {value} is not a finite number")
+            object.__setattr__(self, field.name, float(value) + 0.0)
 
     def parameters(self):
         return {field.name: getattr(self, field.name) for field in fields(self)}
@@ -49,10 +67,10 @@ class Cell:
         for folder in ("tcl", "mag", "gds", "xschem", "spice", "kit", "log"):
             (build_dir / folder).mkdir(parents=True, exist_ok=True)
 
+        script = self.layout(build_dir / "kit")
         _, schematic = self.write_views(build_dir / "xschem")
         netlist(schematic, build_dir / "spice")
 
-        script = self.layout(build_dir / "kit")
         tcl = build_dir / "tcl" / f"{self.name}.tcl"
         tcl.write_text(script.text(build_dir / "mag", build_dir / "gds" / f"{self.name}.gds"))
         run_magic(tcl.name, tcl.parent,

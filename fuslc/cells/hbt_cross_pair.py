@@ -13,7 +13,7 @@ VIA_MIN_UM = 0.19
 VIA_INSET_UM = 0.06      # via area inside its metals, for the endcap rules
 EMITTER_GAP_UM = 0.25   # between the Metal3 emitter straps, Mn.e for wide lines
 PSD_SPACE_UM = 0.31     # pSD.b, as the PCell's pSD is its outline
-SPACING_MAX_UM = 5.0
+SPACING_MAX_UM = 5.0    # the largest spacing held by a sign-off cell
 
 
 def side_pattern(per_side):
@@ -35,10 +35,12 @@ class HbtCrossPair(Cell):
 
     def __post_init__(self):
         require_kit(self.kit)
+        self.settle_numbers()
         require_int("Nx", self.nx, *NPN13G2_NX)
         require_int("devices per side", self.per_side, 1, 8)
         if self.spacing < 0 or self.spacing > SPACING_MAX_UM:
-            raise ParameterError(f"spacing = {self.spacing} um is outside 0 to {SPACING_MAX_UM:g}")
+            raise ParameterError(f"spacing = {self.spacing} um is outside 0 to {SPACING_MAX_UM:g}, "
+                                 f"the range that the sign-off cells hold")
         if 0 < self.spacing < PSD_SPACE_UM:
             raise ParameterError(f"spacing = {self.spacing} um leaves a pSD gap under the "
                                  f"{PSD_SPACE_UM} um of pSD.b; use 0 (abutted) or at least "

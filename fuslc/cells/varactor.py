@@ -24,6 +24,7 @@ BAR_PAD_UM = 0.1          # tuning bus pad beyond the bar
 GATE_PAD_UM = 0.2         # gate bus pad beyond the gate strap
 VIA_INSET_UM = 0.06       # via area inside its metals, for the endcap rules
 LATCHUP_UM = 20.0         # LU.b, diffusion to the nearest substrate tie
+ROUNDING_UM = 1e-6        # float noise on a reach of exactly LATCHUP_UM
 
 
 @dataclass(frozen=True)
@@ -45,6 +46,7 @@ class VaractorArray(Cell):
 
     def __post_init__(self):
         require_kit(self.kit)
+        self.settle_numbers()
         require_range("finger width w (um)", self.w, LV_NMOS_W_UM)
         require_range("finger length l (um)", self.l, LV_NMOS_L_UM)
         if self.w < W_MIN_UM:
@@ -60,8 +62,8 @@ class VaractorArray(Cell):
         if self.fingers > self.per_row and self.fingers % self.per_row:
             raise ParameterError(f"{self.fingers} fingers do not fill rows of {self.per_row}")
         reach = self.latchup_reach()
-        if reach > LATCHUP_UM:
-            raise ParameterError(f"the middle of the array lies {reach:.1f} um from its substrate "
+        if reach > LATCHUP_UM + ROUNDING_UM:
+            raise ParameterError(f"the middle of the array lies {reach:.2f} um from its substrate "
                                  f"ring, more than the {LATCHUP_UM:g} um of LU.b; use fewer "
                                  f"fingers a row or fewer rows")
 
@@ -111,7 +113,7 @@ class VaractorArray(Cell):
         row = make_mos_row(DEVICE, self.w, self.l, self.row_fingers, kit_dir)
         pitch = row.gates[1].x1 - row.gates[0].x1 if len(row.gates) > 1 else self.l + GATE_SPACE_UM
         reach = self.latchup_reach(pitch, row.activ.width, row.bbox.height)
-        if reach > LATCHUP_UM:
+        if reach > LATCHUP_UM + ROUNDING_UM:
             raise ToolError(f"{self.name}: the generated row puts the middle of the array "
                             f"{reach:.2f} um from the ring (LU.b)")
 
