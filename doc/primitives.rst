@@ -63,7 +63,7 @@ which puts the centroids of both sides at the middle of the row.
      - substrate ring (Metal1)
 
 Every cell below is in signoff/primitives.toml and passed DRC, LVS and extraction in the
-clean-clone run of .ci/run at commit 07457b3, which gave the areas. These cells hold the edges of
+clean-clone run of .ci/run at commit 43c960e, which gave the areas. These cells hold the edges of
 each range, and tests/test_cells.py holds a case just past each edge, which must raise
 ``ParameterError`` before any file is written.
 
@@ -150,8 +150,9 @@ Three limits come from the layout rather than from the kit's model range.
   w = 0.305 um and l = 0.415 um it drew 0.31 um and 0.42 um, and LVS failed on the sizes.
 - The middle of the array must lie within 20 um of its substrate ring (LU.b). The cell estimates
   that distance from w, l, fingers a row, dummies and rows before it draws anything, and checks it
-  again on the generated row. A reach of exactly 20 um is accepted. The kit's deck only reports a diffusion that lies wholly beyond
-  20 um of a tie, so a long row passes it either way (signoff/pending, scope:drc:latchup_reach).
+  again on the generated row. A reach of exactly 20 um is accepted. The kit's deck only reports
+  a diffusion that lies wholly beyond 20 um of a tie, so a long row passes it either way
+  (signoff/pending, scope:drc:latchup_reach).
 
 .. list-table:: Ports
    :header-rows: 1
@@ -237,7 +238,7 @@ Results
 ~~~~~~~
 
 Extracted, from ``signoff run signoff/primitives.toml`` in the clean-clone run of .ci/run at
-commit 07457b3, which also gave the areas above. Both rows are stretch rows of the specification
+commit 43c960e, which also gave the areas above. Both rows are stretch rows of the specification
 (cv_ratio at least 1.8, q_min at least 4), and both are met. The Metal1 comb lowered Cmin by about
 5 % against the Metal2 plate that it replaced (109.1 fF at tt at commit 7b90340), which raised
 cv_ratio, and the smaller lossless wiring capacitance lowered q_min a little.
