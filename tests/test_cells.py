@@ -110,9 +110,6 @@ NARROWED = [
                                  "dummies": 1}, "LU.b", id="varactor_w10_l035_f196_d1_r49"),
     pytest.param(VaractorArray, {"w": 8.56, "l": 10, "fingers": 16, "per_row": 4, "dummies": 0},
                  "LU.b", id="varactor_w8p56_l10_f16_d0_r4"),
-    pytest.param(HbtCrossPair, {"spacing": float("nan")}, "finite", id="pair_spacing_nan"),
-    pytest.param(VaractorArray, {"w": float("inf")}, "finite", id="varactor_w_inf"),
-    pytest.param(VaractorArray, {"l": "0.13"}, "number", id="varactor_l_text"),
 ]
 
 
@@ -121,6 +118,17 @@ def test_narrowed_range_is_refused_before_any_file(cell, values, rule, tmp_path)
     with pytest.raises(ParameterError, match=rule):
         cell(**values).build(tmp_path)
     assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("cell, values, says", [
+    (HbtCrossPair, {"spacing": float("nan")}, "finite"),
+    (VaractorArray, {"w": float("inf")}, "finite"),
+    (VaractorArray, {"l": "0.13"}, "number"),
+    (VaractorArray, {"w": None}, "number"),
+])
+def test_garbled_numbers_are_refused(cell, values, says):
+    with pytest.raises(ParameterError, match=says):
+        cell(**values)
 
 
 # Parameter sets that were drawn with DRC or LVS errors before the repair, now sign-off cells.

@@ -3,7 +3,6 @@ from dataclasses import asdict, fields
 from pathlib import Path
 
 from ..kit import ParameterError
-
 from ..layout import run_magic
 from ..schematic import netlist, symbol_text
 
