@@ -92,7 +92,7 @@ def test_varactor_accepts_the_edges(values):
 
 
 # NARROWED RANGES
-# Each case lies just past a range that was narrowed because the layout broke a rule there.
+# Each case lies just past the edge of an accepted range.
 NARROWED = [
     pytest.param(HbtCrossPair, {"nx": 1, "per_side": 4, "spacing": 0.25}, "pSD.b",
                  id="hbt_xpair_nx1_n4_s025"),
