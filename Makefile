@@ -10,7 +10,7 @@ all: build
 	signoff run signoff/primitives.toml
 
 $(PY): pyproject.toml
-	$(PYTHON) -m venv $(VENV)
+	$(PYTHON) -m venv --system-site-packages $(VENV)
 	$(PY) -m pip install -q -e '.[test]'
 	touch $(PY)
 
