@@ -1,4 +1,4 @@
-from .cells import HbtCrossPair, VaractorArray
+from .cells import GuardRing, GuardRingSample, HbtCrossPair, VaractorArray
 from .kit import KIT, ParameterError, ToolError
 
-__all__ = ["HbtCrossPair", "VaractorArray", "KIT", "ParameterError", "ToolError"]
+__all__ = ["GuardRing", "GuardRingSample", "HbtCrossPair", "VaractorArray", "KIT", "ParameterError", "ToolError"]

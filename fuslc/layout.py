@@ -81,6 +81,7 @@ class MagicScript:
         self.lines = []
         self.gds_inputs = []
         self.shapes = []        # (layer, Rect) in paint order
+        self.children = {}      # cell name to the script that draws it
 
     def comment(self, text):
         self.lines.append("")
@@ -88,6 +89,13 @@ class MagicScript:
 
     def read_gds(self, path):
         self.gds_inputs.append(str(path))
+
+    def add_child(self, child):
+        """A cell of our own drawn in the same Magic run, before this one, for `place`."""
+        known = self.children.get(child.cell)
+        if known is not None and known.lines != child.lines:
+            raise ValueError(f"two different drawings of {child.cell}")
+        self.children[child.cell] = child
 
     def paint(self, layer, rect):
         self.shapes.append((layer, rect))
@@ -118,6 +126,9 @@ class MagicScript:
             head.append("gds readonly true")
             for path in self.gds_inputs:
                 head.append(f"gds read {path}")
+        for child in self.children.values():
+            head.append(f"load {child.cell} -silent")
+            head += child.lines
         head.append(f"load {self.cell} -silent")
         tail = [
             "",
@@ -127,6 +138,10 @@ class MagicScript:
             f"gds write {gds_path}",
             f"save {mag_dir}/{self.cell}",
         ]
+        # A save to a path renames the cell in Magic, so children are saved after everything
+        # that places them.
+        for child in self.children.values():
+            tail += [f"load {child.cell} -silent", f"save {mag_dir}/{child.cell}"]
         body = head + self.lines + tail
         inner = "\n".join("    " + line if line else "" for line in body)
         return (

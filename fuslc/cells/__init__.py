@@ -1,4 +1,5 @@
+from .guard_ring import GuardRing, GuardRingSample
 from .hbt_cross_pair import HbtCrossPair
 from .varactor import VaractorArray
 
-__all__ = ["HbtCrossPair", "VaractorArray"]
+__all__ = ["GuardRing", "GuardRingSample", "HbtCrossPair", "VaractorArray"]

@@ -3,9 +3,9 @@ from dataclasses import dataclass
 from ..kit import KIT, NPN13G2_NX, require_grid, require_int, require_kit, um_token, ParameterError
 from ..kitcells import NpnGeometry, make_npn13g2, npn13g2_name
 from ..layout import MagicScript, Rect
-from ..rings import ring_label_box, substrate_ring
 from ..schematic import Port, Schematic
 from .base import Cell
+from .guard_ring import ring_around
 
 RING_GAP_UM = 1.0       # device pSD to the ring's diffusion
 M2_WIDE_SPACE_UM = 0.25  # M2.e with margin
@@ -144,12 +144,12 @@ class HbtCrossPair(Cell):
         extent = placed[0][1]
         for item in placed[1:]:
             extent = extent.union(item[1])
-        outer = substrate_ring(script, extent, RING_GAP_UM)
+        script.comment("GUARD RING")
+        ring_around(script, extent.grown(RING_GAP_UM), "SUB")
 
         script.comment("LABELS")
         for net, strap in straps.items():
             script.label(net, Rect(strap.x1, strap.y1, strap.x1 + 0.2, strap.y2), "metal1")
         for net, strap in emitter_straps.items():
             script.label(net, Rect(strap.x1, strap.y1, strap.x1 + 0.2, strap.y2), "metal3")
-        script.label("SUB", ring_label_box(outer), "metal1")
         return script

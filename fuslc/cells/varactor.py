@@ -5,9 +5,9 @@ from ..kit import (CENTRED_GRID_UM, KIT, LV_NMOS_L_UM, LV_NMOS_W_UM, ParameterEr
                    require_grid, require_int, require_kit, require_range, um_token)
 from ..kitcells import make_mos_row, mos_row_tcl
 from ..layout import MagicScript, Rect
-from ..rings import ring_label_box, substrate_ring
 from ..schematic import Port, Schematic
 from .base import Cell
+from .guard_ring import ring_around
 
 DEVICE = "sg13_lv_nmos"
 W_MIN_UM = 0.30           # Cnt.a plus two Cnt.c, so no dogbone diffusion
@@ -165,10 +165,10 @@ class VaractorArray(Cell):
             script.paint("metal2", pad)
             script.paint("via2", pad.grown(-VIA_INSET_UM))
 
-        outer = substrate_ring(script, gate_bus.union(tune_bus), RING_GAP_UM)
+        script.comment("GUARD RING")
+        ring_around(script, gate_bus.union(tune_bus).grown(RING_GAP_UM), "SUB")
 
         script.comment("LABELS")
         script.label("G", Rect(gate_bus.x1, 0, gate_bus.x2, 0.3), "metal3")
         script.label("T", Rect(tune_bus.x1, 0, tune_bus.x2, 0.3), "metal3")
-        script.label("SUB", ring_label_box(outer), "metal1")
         return script
