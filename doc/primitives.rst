@@ -355,3 +355,129 @@ are both 23 % below the schematic.
 The tank study must therefore take the varactor from the extracted form, not from the schematic.
 The compare within 5 % stays open until our own extraction exists, and is listed under
 ``scope:primitive:inductor`` in signoff/pending.
+
+Guard ring check
+----------------
+
+``python -m fuslc.ringcheck LIST GDS [GDS ...]`` holds each GDS to the entry for its top cell in
+a ring list. The list is written by hand, apart from the drawing code, so a drawing that loses a
+ring cannot drop it from the list at the same time. Rings are found by instance path, using the
+instance names that Magic writes as GDS property 61 on each SREF and AREF. A path such as
+``left/ring`` is instance ``ring`` inside the cell of instance ``left``, counted from the top cell.
+
+For every listed ring the check reports a fault when:
+
+- No instance sits at the ring's path, or it holds no tie diffusion of the ring's kind.
+- The ring is open, as set out in the gap rule below.
+- A device listed in ``encloses`` has no instance, has nothing drawn, or has a bounding box that
+  is not inside the ring's hole.
+
+Over the flattened layout it then reports every npn13G2 (a TRANS shape) and every MOS gate
+(GatPoly over Activ) that is not inside a closed ring of either kind. That step uses all tie
+diffusion of the layout, listed or not. A substrate tie is Activ under pSD and outside NWell, and
+an n-well tie is Activ inside NWell and outside pSD. pSD and NWell are taken from the whole
+layout, and Activ from the ring's own instance.
+
+.. list-table:: Exit status
+   :header-rows: 1
+
+   * - status
+     - meaning
+   * - 0
+     - no fault, last line ``ringcheck: PASS, N GDS``
+   * - 1
+     - one line per fault, last line ``ringcheck: FAIL, N faults in M GDS``
+   * - 2
+     - an input could not be checked, one line ``ringcheck: ERROR reason`` on stderr
+
+A missing or unreadable GDS, a GDS with more than one top cell, a missing or garbled list, a top
+cell that the list does not name and any exception inside the check all end with status 2.
+
+Ring list
+~~~~~~~~~
+
+.. code-block:: toml
+
+   max_gap_um = 0.3
+
+   [[cell]]
+   name = "hbt_xpair_nx2_n1_s0"        # a GDS top cell
+   [[cell.ring]]
+   name = "ring"                       # instance path of the ring
+   kind = "substrate"                  # "substrate" or "nwell"
+   encloses = ["Q1_1", "Q2_1"]         # instance paths of the devices inside it
+
+A ``[[cell]]`` with no ring is allowed, for a cell with no device that needs one. Its devices are
+still held by the flattened step. A missing or unknown key, a kind other than the two, an empty
+``encloses``, an empty level in a path and a cell or ring listed twice are errors.
+``max_gap_um`` must not be negative, and half of it must be a whole number of the GDS's database
+units.
+
+Gap rule
+~~~~~~~~
+
+The ring's tie diffusion is grown by ``max_gap_um / 2`` and merged. The ring is closed when the
+result has a hole, and the hole, grown back by the same amount, is the area that the ring
+encloses. A straight break of up to ``max_gap_um`` therefore counts as closed, and one 0.01 um
+wider is open. The rule is there because a ring can be made of pieces that are drawn apart,
+such as the sides of a ring cell or the rings of two abutted cells. Two Activ pieces must be
+either merged or at least 0.21 um apart (SG13G2 Layout Rules, Act.b), so the narrowest legal
+break is 0.21 um, and 0.3 um leaves room for that with a margin. We have not shown how a break
+of that width changes what the ring collects. The growth bevels 90 degree corners, so a diagonal break across a
+corner closes at the same width as a straight one. At other angles the growth is an octagon, and
+a break up to about 8 % wider than ``max_gap_um`` can count as closed.
+
+What it does not check
+~~~~~~~~~~~~~~~~~~~~~~
+
+- The kit's npn13G2 cell carries its own closed frame of Activ under pSD around the device. Every
+  npn13G2 therefore counts as enclosed in the flattened step, and only a listed ring catches a
+  lost guard ring around an HBT. The test of this case is an expected failure.
+- The flattened step holds only the TRANS shape or the gate to the ring, not the whole device.
+  The listed step holds the instance's whole bounding box.
+- Devices other than npn13G2 and MOS (resistors, diodes, MIM capacitors) are not recognised, and a
+  listed ``encloses`` path is not required to hold a device.
+- Ring width, contacts, Metal1 over the ring and the ring's connection to a port are not checked.
+- The present primitives paint their ring in the top cell rather than placing a ring cell, so
+  their entries can list no ring until they do.
+- Nothing in ``make`` or the sign-off runs the check on the sign-off cells. Only its tests run,
+  with ``make unit``.
+
+Runs
+~~~~
+
+``.venv/bin/python -m pytest -q tests/test_ringcheck.py`` at commit 0cba900 gave 83 passed and 1
+expected failure. The test layouts are written by KLayout into pytest's temporary folder.
+
+At the same commit the check was run on five sign-off cells built from commit c86353c with
+``python -m fuslc build``, against a list that names each of them with no ring. The GDS files
+carry the instance names Q1_1, Q2_1 and row1 to row3 as property 61. We then removed the top
+cell's Activ, which holds only the flat substrate ring, and ran the check again.
+
+.. list-table:: Ring check on built sign-off cells, commit 0cba900
+   :header-rows: 1
+
+   * - cell
+     - devices found
+     - as built
+     - top cell Activ removed
+   * - hbt_xpair_nx2_n1_s0
+     - 2
+     - pass
+     - pass
+   * - hbt_xpair_nx10_n8_s031
+     - 16
+     - pass
+     - pass
+   * - varactor_w2_l013_f1_d1_r16
+     - 1
+     - pass
+     - 1 gate reported
+   * - varactor_w05_l035_f12_d1_r4
+     - 12
+     - pass
+     - 12 gates reported
+   * - varactor_w03_l013_f512_d4_r64
+     - 512
+     - pass
+     - 512 gates reported

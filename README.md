@@ -53,6 +53,7 @@ The flow needs these tools on the machine. None of them is copied into the repos
 | ngspice | the benches and the measurement tests |
 | netgen | LVS inside the sign-off |
 | `signoff` | the project's sign-off (DRC, LVS, extraction, benches over corners) |
+| `klayout` Python module | reading GDS in the guard ring check (`python -m fuslc.ringcheck`) |
 
 The PDK is read from `$PDK_ROOT/ihp-sg13g2`. Sign-off is `signoff run signoff/NAME.toml`, and its
 last line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
@@ -78,5 +79,6 @@ Test cases that fail stay in the suite as expected failures and do not fail CI.
 | --- | --- |
 | `tests/test_tools.py::test_magic_catches_a_label_off_its_metal[label_off_metal.tcl]` | a port label on Metal2 with no Metal2 under it passes the Magic runner |
 | `tests/test_tools.py::test_magic_catches_a_label_off_its_metal[label_bad_layer.tcl]` | a label on a layer name the kit does not have passes the Magic runner |
+| `tests/test_ringcheck.py::test_device_inside_its_own_tie_frame_only_is_reported` | an npn whose own cell holds a closed substrate tie frame, as the kit's npn13G2 does, counts as enclosed with no guard ring around it |
 
 A port label with no metal under it leaves the port unconnected in the extracted layout, which the sign-off's LVS should report. No such cell was put through LVS here.
