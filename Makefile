@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 JOBS ?= 2
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all build views unit test signoff pending clean
+.PHONY: all build views unit rings test signoff pending clean
 
 all: build
 	signoff run signoff/primitives.toml
@@ -27,6 +27,11 @@ views: $(PY)
 unit: $(PY) $(HOME)/.xschem
 	$(PY) -m pytest -q tests
 
+# Guard ring check of every sign-off cell against its hand-written ring list
+rings: $(PY)
+	$(PY) -m fuslc.ringcheck signoff/primitives.rings.toml \
+	  $$($(PY) -m fuslc list | sed 's|.*|build/gds/&.gds|')
+
 signoff: build
 	signoff run signoff/primitives.toml
 
@@ -35,7 +40,8 @@ pending:
 	@cat signoff/pending
 
 test: unit build
-	status=0; signoff run signoff/primitives.toml || status=$$?; \
+	status=0; $(MAKE) --no-print-directory rings || status=$$?; \
+	signoff run signoff/primitives.toml || status=$$?; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
 clean:

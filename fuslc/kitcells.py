@@ -86,6 +86,10 @@ class NpnGeometry:
             raise ToolError(f"npn13G2 PCell emitter Metal2 not recognised: {data['metal2']}")
         return cls(rect(data["bbox"]), top, bottom, metal2[0])
 
+    def moved(self, dx, dy):
+        return NpnGeometry(self.bbox.moved(dx, dy), self.collector.moved(dx, dy),
+                           self.base.moved(dx, dy), self.emitter.moved(dx, dy))
+
 
 def run_klayout(text, script, variables, outputs, klayout="klayout"):
     """Run a KLayout Python script in batch mode and raise unless it wrote every output."""

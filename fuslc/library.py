@@ -1,4 +1,4 @@
-from .cells import HbtCrossPair, VaractorArray
+from .cells import GuardRingSample, HbtCrossPair, HbtDiffPair, VaractorArray
 
 # SIGN-OFF CELLS
 # The QVCO's first cut, the edges of each accepted parameter range, and the parameter sets that
@@ -10,6 +10,17 @@ PRIMITIVES = (
     HbtCrossPair(nx=1, per_side=4, spacing=0.31),
     HbtCrossPair(nx=10, per_side=8, spacing=0.31),
     HbtCrossPair(nx=2, per_side=1, spacing=5.0),
+    HbtCrossPair(nx=2, per_side=1, dummies=1),
+    HbtCrossPair(nx=10, per_side=8, spacing=0.31, dummies=2),
+    HbtCrossPair(nx=2, per_side=1, spacing=5.0, dummies=2),
+
+    HbtDiffPair(nx=2, per_side=1, pattern="side", dummies=1),
+    HbtDiffPair(nx=1, per_side=32, pattern="cc", dummies=1),
+    HbtDiffPair(nx=1, per_side=1, pattern="side", dummies=0),
+    HbtDiffPair(nx=1, per_side=2, pattern="cc", dummies=0),
+    HbtDiffPair(nx=10, per_side=8, pattern="cc", dummies=2),
+    HbtDiffPair(nx=1, per_side=32, pattern="cc", dummies=2),
+    HbtDiffPair(nx=10, per_side=1, pattern="side", dummies=0),
 
     VaractorArray(w=2.0, l=0.13, fingers=64, dummies=1, per_row=16),
     VaractorArray(w=2.0, l=0.13, fingers=1, dummies=1, per_row=16),
@@ -26,6 +37,12 @@ PRIMITIVES = (
     VaractorArray(w=3.2, l=1.0, fingers=32, dummies=1, per_row=16),
     VaractorArray(w=5.8, l=0.5, fingers=10, dummies=1, per_row=5),
     VaractorArray(w=9.7, l=1.0, fingers=1, dummies=1, per_row=1),
+
+    GuardRingSample(width=2.5, height=2.5, kind="substrate", ring_width=0.58, metal=1),
+    GuardRingSample(width=2.5, height=2.5, kind="nwell", ring_width=0.58, metal=1),
+    GuardRingSample(width=500.0, height=500.0, kind="substrate", ring_width=5.0, metal=2),
+    GuardRingSample(width=500.0, height=500.0, kind="nwell", ring_width=5.0, metal=2),
+    GuardRingSample(width=2.5, height=500.0, kind="nwell", ring_width=0.62, metal=2),
 )
 
 

@@ -53,7 +53,8 @@ class GuardRing(Cell):
         for name, value in (("box width", self.width), ("box height", self.height),
                             ("ring width", self.ring_width)):
             require_grid(name, value, GRID_UM)
-        if isinstance(self.metal, bool) or self.metal not in METALS:
+        if isinstance(self.metal, bool) or not isinstance(self.metal, int) or \
+                self.metal not in METALS:
             raise ParameterError(f"metal = {self.metal!r} is not one of {METALS}")
 
     @property

@@ -5,7 +5,8 @@ from ..kitcells import NpnGeometry, make_npn13g2, npn13g2_name
 from ..layout import MagicScript, Rect
 from ..schematic import Port, Schematic
 from .base import Cell
-from .guard_ring import ring_around
+from .guard_ring import BOX_UM, ring_around
+from .hbt_diff_pair import NPN_WIDTH_UM, tie_dummy
 
 RING_GAP_UM = 1.0       # device pSD to the ring's diffusion
 M2_WIDE_SPACE_UM = 0.25  # M2.e with margin
@@ -29,6 +30,7 @@ class HbtCrossPair(Cell):
     nx: int = 2
     per_side: int = 1
     spacing: float = 0.0
+    dummies: int = 0
     kit: str = KIT
 
     primitive = "HBT cross-coupled pair"
@@ -38,6 +40,7 @@ class HbtCrossPair(Cell):
         self.settle_numbers()
         require_int("Nx", self.nx, *NPN13G2_NX)
         require_int("devices per side", self.per_side, 1, 8)
+        require_int("dummies", self.dummies, 0, 2)
         if self.spacing < 0 or self.spacing > SPACING_MAX_UM:
             raise ParameterError(f"spacing = {self.spacing} um is outside 0 to {SPACING_MAX_UM:g}, "
                                  f"the range that the sign-off cells hold")
@@ -46,10 +49,17 @@ class HbtCrossPair(Cell):
                                  f"{PSD_SPACE_UM} um of pSD.b; use 0 (abutted) or at least "
                                  f"{PSD_SPACE_UM}")
         require_grid("spacing", self.spacing)
+        device_width = NPN_WIDTH_UM[0] + NPN_WIDTH_UM[1] * (self.nx - 1)
+        count = 2 * self.per_side + 2 * self.dummies
+        length = count * device_width + (count - 1) * self.spacing + 2 * RING_GAP_UM
+        if length > BOX_UM[1]:
+            raise ParameterError(f"the row is {length:.2f} um inside its ring, longer than the "
+                                 f"{BOX_UM[1]:g} um that a guard ring accepts")
 
     @property
     def name(self):
-        return f"hbt_xpair_nx{self.nx}_n{self.per_side}_s{um_token(self.spacing)}"
+        dummies = f"_d{self.dummies}" if self.dummies else ""
+        return f"hbt_xpair_nx{self.nx}_n{self.per_side}_s{um_token(self.spacing)}{dummies}"
 
     def ports(self):
         return [Port("C1", "inout"), Port("C2", "inout"), Port("E1", "inout"),
@@ -67,6 +77,9 @@ class HbtCrossPair(Cell):
                 nets = {"C": "C2", "B": "C1", "E": "E2", "S": "SUB"}
                 name = f"Q2_{count[side]}"
             sheet.add("npn13G2", name, nets,
+                      {"model": "npn13G2", "spiceprefix": "X", "Nx": self.nx})
+        for index in range(2 * self.dummies):
+            sheet.add("npn13G2", f"QD{index + 1}", dict.fromkeys("CBES", "SUB"),
                       {"model": "npn13G2", "spiceprefix": "X", "Nx": self.nx})
         return sheet
 
@@ -141,11 +154,26 @@ class HbtCrossPair(Cell):
                 script.paint("via2", Rect(member.x1, y1, member.x2, y2).grown(-VIA_INSET_UM))
             emitter_straps[net] = strap
 
+        # End dummies stand upright, one pitch beyond each end of the row
+        pitch = width + self.spacing
+        ends = [-(index + 1) for index in range(self.dummies)]
+        ends += [2 * self.per_side + index for index in range(self.dummies)]
+        dummies = []
+        for number, index in enumerate(ends, 1):
+            origin = index * pitch - device.bbox.x1
+            script.place(child, f"QD{number}", origin, 0)
+            dummies.append((index, device.moved(origin, 0)))
+
         extent = placed[0][1]
         for item in placed[1:]:
             extent = extent.union(item[1])
+        for _, shapes in dummies:
+            extent = extent.union(shapes.bbox)
         script.comment("GUARD RING")
-        ring_around(script, extent.grown(RING_GAP_UM), "SUB")
+        box = extent.grown(RING_GAP_UM)
+        ring_around(script, box, "SUB")
+        for index, shapes in dummies:
+            tie_dummy(script, shapes, box.x1 if index < 0 else box.x2, -1 if index < 0 else 1)
 
         script.comment("LABELS")
         for net, strap in straps.items():
