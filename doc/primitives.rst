@@ -25,8 +25,12 @@ which puts the centroids of both sides at the middle of the row.
   (rule M2.e), which holds for Nx = 2 and leaves Nx = 1 with Metal1 only.
 - The emitters of each side are joined by a Metal3 strap in the emitter band, E1 in its lower half
   and E2 in its upper half, each with Via2 only onto its own side's emitter Metal2.
-- A ring of substrate ties 1 um outside the device outlines is the SUB port and keeps the cell
-  clean of LU.b.
+- A guard ring of substrate ties 1 um outside the device outlines is the SUB port and keeps the
+  cell clean of LU.b. It is the library's guard ring cell, placed as the instance ``ring``.
+- End dummies (design review row 24) are whole upright devices, one pitch beyond each end of the
+  row, with collector, base and emitter strapped to the ring. With every terminal on SUB they
+  are shorted devices, which LVS drops from both netlists. A cell without dummies keeps its old
+  name, and one with dummies ends in ``_dN``.
 - The PCell's pSD layer is exactly its outline. Two devices therefore either abut, which merges
   their pSD, or stand at least 0.31 um apart (pSD.b). A spacing between 0 and 0.31 um left a pSD
   notch in the kit's deck (7 markers in ``hbt_xpair_nx1_n4_s025``) and is refused. Spacings
@@ -47,6 +51,9 @@ which puts the centroids of both sides at the middle of the row.
    * - ``spacing``
      - gap between device outlines, um
      - 0, or 0.31 to 5 on the 5 nm grid
+   * - ``dummies``
+     - dummy devices at each end of the row
+     - 0 to 2, with the row at most 500 um inside its ring
 
 .. list-table:: Ports
    :header-rows: 1
@@ -92,8 +99,118 @@ each range, and tests/test_cells.py holds a case just past each edge, which must
      - 275.8
      - largest spacing
 
-The pair has no bench yet. Its transit frequency and offset rows belong to the HBT differential
-pair, which comes next.
+The cross-coupled pair has no bench of its own. The transit frequency of its device at the
+QVCO's bias is measured on the differential pair, which uses the same npn13G2 at the same
+current, with its own wiring.
+
+HBT differential pair
+---------------------
+
+The pair is two sides of upright npn13G2 devices in one row with all emitters joined. Side by side
+(``side``) puts every side 1 device left of every side 2 device. Common centroid (``cc``) repeats
+ABBA, which needs an even number of devices a side and puts both centroids at the middle of the
+row.
+
+- Every collector bar has a Metal1 stub up to its side's Metal3 track above the row, and every
+  base bar a stub down to its side's track below. Side 1 takes the inner track. The tracks are
+  0.6 um wide and 2.1 um apart, centre to centre, and run only between the outermost active
+  devices. In the first drawing they ran 0.5 um apart over the whole row, dummies included, and
+  the extracted first-cut pair carried 2.9 fF between B1 and B2 and 2.9 fF between C1 and C2. Now
+  it carries 0.30 fF each, and its extracted fT at tt rose from 259 GHz to 302 GHz.
+- The emitters are joined by one Metal3 strap over the emitter Metal2 of the active devices.
+- End dummies are whole devices at each row end with every terminal strapped to the ring, as in
+  the cross-coupled pair, so LVS drops them. They are named ``QD1`` and up.
+- The guard ring of substrate ties lies 1 um outside the devices and tracks and is the SUB port.
+
+.. list-table:: Parameters
+   :header-rows: 1
+
+   * - field
+     - meaning
+     - accepted range
+   * - ``nx``
+     - npn13G2 emitter count Nx of every device
+     - 1 to 10
+   * - ``per_side``
+     - devices on each side
+     - 1 to 32, even for ``cc``
+   * - ``pattern``
+     - ``side`` or ``cc``
+     - either
+   * - ``dummies``
+     - dummy devices at each end of the row
+     - 0 to 2
+
+The row, with its ring gaps, must fit in the 500 um box that the guard ring accepts. The cell
+checks this from the kit PCell's outline (6.7 um at Nx = 1 and 1.85 um for each further emitter)
+before any file is written, and again on the drawn outline.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - port
+     - function
+   * - B1, B2
+     - bases of side 1 and side 2 (Metal3 tracks below the row)
+   * - C1, C2
+     - collectors of side 1 and side 2 (Metal3 tracks above the row)
+   * - E
+     - joined emitters (Metal3)
+   * - SUB
+     - substrate ring (Metal1)
+
+Guard ring
+----------
+
+The guard ring is a closed ring of ties around a box whose lower left corner is the ring cell's
+origin. The substrate kind is pSD diffusion with a contact strip, and the n-well kind is nSD
+diffusion with a contact strip in an n-well that covers the ring and the box, because what it
+encloses sits in that well. The contact strip is 0.14 um inside each edge of the diffusion, and
+Metal1 covers it. With ``metal = 2`` a Metal2 strip with Via1 lies over the Metal1.
+
+A primitive places the ring as its own cell instance named ``ring`` and labels the ring's net on a
+Metal1 patch of its own, so that the label belongs to the parent. The instance name is what the
+guard ring check reads.
+
+.. list-table:: Parameters
+   :header-rows: 1
+
+   * - field
+     - meaning
+     - accepted range
+   * - ``width``, ``height``
+     - enclosed box, um
+     - 2.5 to 500 on the 5 nm grid
+   * - ``kind``
+     - ``substrate`` or ``nwell``
+     - either
+   * - ``ring_width``
+     - diffusion width, um
+     - 0.58 to 5 on the 5 nm grid
+   * - ``metal``
+     - top metal of the ring
+     - 1 or 2
+
+A ring narrower than 0.58 um leaves no room for a contact with its diffusion enclosure (Cnt.a,
+Cnt.c). The smallest box is set by the sample cells below, and a 0.5 um box gave a pSD.l marker
+(enclosed pSD area) in the kit's deck.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - port
+     - function
+   * - SUB
+     - substrate ring (Metal1), substrate kind
+   * - NW
+     - n-well ring (Metal1), n-well kind
+
+The sign-off refuses a schematic that holds no device ("the schematic holds no device"), so a
+bare ring cannot be a sign-off cell. The edges of the ring's ranges are held by
+``GuardRingSample`` cells instead. Each is the ring around one small MOS of its kind (w = 0.3 um,
+l = 0.13 um) at the inner lower left corner, an sg13_lv_nmos in a substrate ring and an
+sg13_lv_pmos in an n-well ring, with ports D, G, S and the ring's net. Their names start with
+``sample_``.
 
 MOS varactor array
 ------------------
