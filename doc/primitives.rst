@@ -98,6 +98,15 @@ each range, and tests/test_cells.py holds a case just past each edge, which must
    * - ``hbt_xpair_nx2_n1_s5``
      - 275.8
      - largest spacing
+   * - ``hbt_xpair_nx2_n1_s0_d1``
+     - 407.3
+     - the first cut with one end dummy a side (run of 5f3f6d7)
+   * - ``hbt_xpair_nx10_n8_s031_d2``
+     - 5171.4
+     - largest Nx, per_side and dummies (run of 5f3f6d7)
+   * - ``hbt_xpair_nx2_n1_s5_d2``
+     - 864.5
+     - largest spacing with two dummies (run of 5f3f6d7)
 
 The cross-coupled pair has no bench of its own. The transit frequency of its device at the
 QVCO's bias is measured on the differential pair, which uses the same npn13G2 at the same
@@ -159,6 +168,100 @@ before any file is written, and again on the drawn outline.
    * - SUB
      - substrate ring (Metal1)
 
+Every cell below passed DRC, LVS and extraction in the whole sign-off run of commit 5f3f6d7,
+which gave the areas, and tests/test_pairs_and_rings.py holds a case just past each edge.
+
+.. list-table:: Sign-off cells of the differential pair
+   :header-rows: 1
+
+   * - cell
+     - area (um2)
+     - holds
+   * - ``hbt_dpair_nx2_n1_side_d1``
+     - 630.4
+     - the QVCO's first-cut coupling pair (Nx = 2, one device a side) with end dummies
+   * - ``hbt_dpair_nx1_n32_cc_d1``
+     - 7488.9
+     - the LDO's error-amplifier pair
+   * - ``hbt_dpair_nx1_n1_side_d0``
+     - 280.7
+     - smallest Nx and per_side, no dummies
+   * - ``hbt_dpair_nx1_n2_cc_d0``
+     - 506.0
+     - smallest common-centroid row
+   * - ``hbt_dpair_nx10_n8_cc_d2``
+     - 7905.7
+     - largest Nx with most devices and dummies that fit the ring
+   * - ``hbt_dpair_nx1_n32_cc_d2``
+     - 7714.1
+     - largest per_side and dummies
+   * - ``hbt_dpair_nx10_n1_side_d0``
+     - 840.5
+     - largest Nx side by side
+
+Bench
+~~~~~
+
+benches/hbt_pair.sp holds two pairs.
+
+- The QVCO's coupling pair (``hbt_dpair_nx2_n1_side_d1``) is biased as the Colpitts devices sit
+  in the first cut: 3 mA a device from a 6 mA tail, bases and collectors at 0.9 V, so VCB is near
+  0 and VCE near one VBE. The emitters are held at AC ground and side 1's base is driven with an
+  AC current, so the collector current is the common-emitter gain h21. ``ft_ghz`` is 50 GHz times
+  |h21| at 50 GHz, where |h21| still falls at 20 dB a decade (in the kit device alone, 20 GHz and
+  50 GHz give the same product within 0.5 %, while |h21| = 1 is reached only at 409 GHz).
+- The LDO's pair (``hbt_dpair_nx1_n32_cc_d1``) has a 20 uA tail and its collectors 0.5 V below
+  the supply. A DC sweep of the input difference finds where both collector currents are equal,
+  and ``offset_mv`` is that difference.
+
+The kit's mismatch model draws the area of each npn13G2 with a 10 % sigma whatever its Nx, so the
+offset sigma of a pair is VT sqrt(2) 0.1 / sqrt(N) for N devices a side (0.65 mV at N = 32).
+Only more devices lower it, which is why the LDO's pair has 32 a side. With 16 a side the 3 sigma
+figure was 2.83 mV on the extracted netlist, against the 3 mV limit.
+
+.. list-table:: hbt_pair, extracted and schematic, commit 5f3f6d7
+   :header-rows: 1
+
+   * - corner
+     - ft_ghz extracted
+     - ft_ghz schematic
+     - offset_mv, nominal devices
+   * - tt
+     - 302.4
+     - 328.9
+     - below 0.0001
+   * - slow_hot
+     - 213.4
+     - 229.5
+     - below 0.0001
+   * - fast_cold
+     - 421.6
+     - 463.0
+     - below 0.0001
+   * - slow_cold
+     - 290.2
+     - 317.5
+     - below 0.0001
+
+Over 12 mismatch samples at tt the extracted offset has a mean of -0.15 mV and a sigma of
+0.62 mV, so 3 sigma about the mean reaches -2.02 mV and 1.71 mV, and hbt_pair_offset (within
+3 mV) is met. The schematic gives a sigma of 0.73 mV (3 sigma 2.38 mV). hbt_pair_ft asks 250 GHz
+and is a stretch row. It is missed at slow_hot, by the extracted netlist (213 GHz) and by the
+schematic (230 GHz), so the device itself falls short at 125 C at this bias. The figures come
+from ``signoff sim signoff/primitives.toml hbt_pair`` with and without ``--schematic``.
+
+Two compares in tests/test_hbt_pair_bench.py run the bench's own lines on kit devices in place
+of the cells:
+
+- With Nx = 2 on side 1 and Nx = 1 on side 2 of the LDO pair, the offset must be
+  -NF VT ln 2 = -18.25 mV within 0.3 mV (NF = 1.018 in the kit's npn13G2 card, whose IS is
+  linear in Nx). The bench gave -18.47 mV. A swapped sense or a factor of 2 falls outside.
+- fT against gm / (2 pi (Cbe + Cbc + Cbep + Cbcp)) from the operating point. The formula leaves out
+  the emitter and collector resistances and the excess phase, and reads about 1.4 times the bench
+  at this bias (466 GHz against 330 GHz for the kit device alone). The test holds the ratio between
+  1 and 2, so a bench that read twice or half the true figure would fail.
+- A pair whose offset lies beyond the bench's 20 mV sweep must give no offset figure.
+
 Guard ring
 ----------
 
@@ -211,6 +314,31 @@ bare ring cannot be a sign-off cell. The edges of the ring's ranges are held by
 l = 0.13 um) at the inner lower left corner, an sg13_lv_nmos in a substrate ring and an
 sg13_lv_pmos in an n-well ring, with ports D, G, S and the ring's net. Their names start with
 ``sample_``.
+
+.. list-table:: Sign-off cells of the guard ring, whole sign-off run of commit 5f3f6d7
+   :header-rows: 1
+
+   * - cell
+     - area (um2)
+     - holds
+   * - ``sample_guard_ring_sub_2p5x2p5_w058_m1``
+     - 13.8
+     - smallest box and ring width, substrate, Metal1
+   * - ``sample_guard_ring_nw_2p5x2p5_w058_m1``
+     - 17.1
+     - the same, n-well
+   * - ``sample_guard_ring_sub_500x500_w5_m2``
+     - 260160
+     - largest box and ring width, substrate, Metal2
+   * - ``sample_guard_ring_nw_500x500_w5_m2``
+     - 260590
+     - the same, n-well
+   * - ``sample_guard_ring_nw_2p5x500_w062_m2``
+     - 2117.3
+     - a narrow tall box, n-well, Metal2
+
+Every ring of the other primitives is this cell, drawn at the default width of 0.62 um with
+Metal1, so the sign-off cells of the pairs and the varactor arrays hold it as placed.
 
 MOS varactor array
 ------------------
@@ -555,10 +683,17 @@ What it does not check
 - Devices other than npn13G2 and MOS (resistors, diodes, MIM capacitors) are not recognised, and a
   listed ``encloses`` path is not required to hold a device.
 - Ring width, contacts, Metal1 over the ring and the ring's connection to a port are not checked.
-- The present primitives paint their ring in the top cell rather than placing a ring cell, so
-  their entries can list no ring until they do.
-- Nothing in ``make`` or the sign-off runs the check on the sign-off cells. Only its tests run,
-  with ``make unit``.
+
+Sign-off cells
+~~~~~~~~~~~~~~
+
+signoff/primitives.rings.toml lists the ring of every sign-off cell and the device instances it
+must enclose. ``make rings`` checks the GDS of every cell in the library against it, and
+``make test`` runs it before the sign-off, so CI fails on a lost ring. The sign-off's fault
+``diff_pair_ring_dropped`` applies tests/faults/diff_pair_ring_dropped.patch, which draws the
+differential pair without its ring, rebuilds two pairs and runs ``make rings``. In the run of
+commit 5f3f6d7 the check reported both pairs with ``ring ring is missing`` and the fault counted
+as caught. The clean cells gave ``ringcheck: PASS, 35 GDS``.
 
 Runs
 ~~~~

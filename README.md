@@ -10,7 +10,10 @@ series-coupled quadrature VCO and the capless LDO that supplies it, both still t
 
 | primitive | class | built on | parameters | ports |
 | --- | --- | --- | --- | --- |
-| HBT cross-coupled pair | `HbtCrossPair` | npn13G2 (kit PCell) | `nx`, `per_side`, `spacing` | C1, C2, E1, E2, SUB |
+| HBT cross-coupled pair | `HbtCrossPair` | npn13G2 (kit PCell) | `nx`, `per_side`, `spacing`, `dummies` | C1, C2, E1, E2, SUB |
+| HBT differential pair | `HbtDiffPair` | npn13G2 (kit PCell) | `nx`, `per_side`, `pattern`, `dummies` | B1, B2, C1, C2, E, SUB |
+| guard ring | `GuardRing` | substrate or n-well ties | `width`, `height`, `kind`, `ring_width`, `metal` | SUB or NW |
+| guard ring sample | `GuardRingSample` | a guard ring around one small MOS | as `GuardRing` | D, G, S, SUB or NW |
 | MOS varactor array | `VaractorArray` | sg13_lv_nmos (Magic generator) | `w`, `l`, `fingers`, `dummies`, `per_row` | G, T, SUB |
 
 A cell's name carries every parameter that changes the drawing, for example
@@ -34,7 +37,8 @@ On a fresh machine, from the top of a clone:
 | command | what it does |
 | --- | --- |
 | `make` | installs the package in .venv, builds every view of the sign-off cells from source and runs `signoff run signoff/primitives.toml` |
-| `make test` | unit tests, every view from source, the whole sign-off run of the primitives, and the pending list |
+| `make test` | unit tests, every view from source, the guard ring check, the whole sign-off run of the primitives, and the pending list |
+| `make rings` | the guard ring check of every sign-off cell's GDS against signoff/primitives.rings.toml |
 | `make views` | rewrites the committed xschem views in xschem/ after a generator change |
 
 `make test` is the test command that CI runs (.ci/run). The committed xschem views are held to
