@@ -51,8 +51,8 @@ First review of the plan
      - high
      - The LDO's HBT breakdown rows and the primitives' mirror accuracy and pair offset are
        binding rows.
-     - The primitives' sign-off run reads its configuration (SIGNOFF OPEN with both binding rows
-       listed until their benches exist). The LDO is not built yet.
+     - The primitives' sign-off run measures hbt_pair_offset (met, benches/hbt_pair.sp). Mirror
+       accuracy comes with the current mirror bench. The LDO is not built yet.
    * - 4
      - The guard ring fault drops the I core's outer ring, but the pair, varactor and mirror keep
        their own rings, so every device is still inside a closed ring and a check that only asks
@@ -61,7 +61,10 @@ First review of the plan
      - Each block keeps a committed list of its rings and the devices each must enclose, written
        apart from the drawing code, and the check holds the GDS to it. A test removes the outer
        ring and keeps the inner ones.
-     - Not built yet (guard ring check, fault guard_ring_removed).
+     - The guard ring check and its list of the primitives' rings are built
+       (tests/test_ringcheck.py removes an outer ring and keeps the inner ones; ``make rings``;
+       the primitives' fault diff_pair_ring_dropped). The QVCO's list and its fault
+       guard_ring_removed are not built yet.
    * - 5
      - A buffer with its base at VCB = VBE + 0.35 V puts its tail near 0.35 V, so its DC VCE is
        VCCB - 0.35 V, 1.65 V at tt and 1.75 V at fast_cold before any load drop. BVCEO is 1.4 V.
@@ -284,7 +287,9 @@ extracted netlists of the varactor runs show to be untrue, and rows 16 and 17 re
      - low
      - End dummy devices for both pairs come with the differential pair's dummies. The QVCO's
        first cut uses one device a side, whose layout maps onto itself under the 180-degree turn.
-     - Not built yet (HBT differential pair).
+     - Both pairs take end dummies (``dummies``, sign-off cells ``hbt_xpair_nx2_n1_s0_d1``,
+       ``hbt_dpair_nx2_n1_side_d1`` and the range edges), tests/test_pairs_and_rings.py. The
+       QVCO's choice of dummies is made with its layout.
    * - 25
      - At 60 GHz the skin depth of TopMetal2 is 0.37 um, so a 5 um by 3 um lead has about 2.5
        times its DC resistance.
