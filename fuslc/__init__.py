@@ -1,4 +1,4 @@
-from .cells import HbtCrossPair, VaractorArray
+from .cells import CapArray, HbtCrossPair, ResArray, VaractorArray
 from .kit import KIT, ParameterError, ToolError
 
-__all__ = ["HbtCrossPair", "VaractorArray", "KIT", "ParameterError", "ToolError"]
+__all__ = ["CapArray", "HbtCrossPair", "ResArray", "VaractorArray", "KIT", "ParameterError", "ToolError"]

@@ -1,4 +1,4 @@
-from .cells import HbtCrossPair, VaractorArray
+from .cells import CapArray, HbtCrossPair, ResArray, VaractorArray
 
 # SIGN-OFF CELLS
 # The QVCO's first cut, the edges of each accepted parameter range, and the parameter sets that
@@ -26,6 +26,22 @@ PRIMITIVES = (
     VaractorArray(w=3.2, l=1.0, fingers=32, dummies=1, per_row=16),
     VaractorArray(w=5.8, l=0.5, fingers=10, dummies=1, per_row=5),
     VaractorArray(w=9.7, l=1.0, fingers=1, dummies=1, per_row=1),
+
+    CapArray(w=7.0, l=7.0),
+    CapArray(w=14.0, l=14.0),
+    CapArray(w=2.0, l=2.0),
+    CapArray(w=30.0, l=30.0, rows=8, columns=8, dummies=2),
+    CapArray(w=2.0, l=2.0, rows=8, columns=8, dummies=2),
+    CapArray(w=30.0, l=2.0, rows=1, columns=8, dummies=1),
+    CapArray(w=2.0, l=30.0, rows=8, columns=1, dummies=1),
+
+    ResArray(w=1.0, l=30.0, segments=13, connection="series", dummies=1),
+    ResArray(w=1.0, l=30.0, segments=12, connection="series", dummies=1),
+    ResArray(w=0.5, l=0.5, segments=1, dummies=0),
+    ResArray(w=10.0, l=100.0, segments=32, connection="parallel", dummies=2),
+    ResArray(w=0.5, l=0.5, segments=32, connection="series", dummies=2),
+    ResArray(w=10.0, l=0.5, segments=1, dummies=0),
+    ResArray(w=0.5, l=100.0, segments=2, connection="parallel", dummies=1),
 )
 
 

@@ -4,6 +4,7 @@ from itertools import combinations
 METALS = {
     "metal1": ("metal1",), "metal2": ("metal2",), "metal3": ("metal3",),
     "via1": ("metal1", "metal2"), "via2": ("metal2", "metal3"), "psc": ("metal1",),
+    "metal5": ("metal5",), "metal6": ("metal6",), "via5": ("metal5", "metal6"),
 }
 
 # SG13G2 Layout Rules, Mn.e (Metal2 to Metal5)

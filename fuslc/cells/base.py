@@ -75,4 +75,9 @@ class Cell:
         run_magic(tcl.name, tcl.parent,
                   [f"../mag/{self.name}.mag", f"../gds/{self.name}.gds"],
                   log_path=build_dir / "log" / f"{self.name}.magic.log")
-        return build_dir / "gds" / f"{self.name}.gds"
+        gds = build_dir / "gds" / f"{self.name}.gds"
+        self.finish_gds(gds, build_dir)
+        return gds
+
+    def finish_gds(self, gds, build_dir):
+        """Layers that Magic does not write, added to its GDS; nothing by default."""

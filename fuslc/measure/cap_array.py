@@ -1,0 +1,71 @@
+import math
+import sys
+from pathlib import Path
+
+from .varactor import MeasureError
+
+FREQUENCY = 60e9
+COLUMNS = ("c2", "couple")     # admittances written by the bench, in this order
+
+
+def read_admittances(text, columns=COLUMNS):
+    """The single row of the bench's `wrdata`: frequency, then each admittance (re, im)."""
+    rows = [line.split() for line in text.splitlines() if line.strip()]
+    if len(rows) != 1:
+        raise MeasureError(f"{len(rows)} rows, expected one at {FREQUENCY:g} Hz")
+    fields = rows[0]
+    width = 1 + 2 * len(columns)
+    if len(fields) != width:
+        raise MeasureError(f"{len(fields)} fields, expected {width}: {' '.join(fields)}")
+    try:
+        values = [float(v) for v in fields]
+    except ValueError:
+        raise MeasureError(f"not a number: {' '.join(fields)}") from None
+    if not all(math.isfinite(v) for v in values):
+        raise MeasureError(f"not finite: {' '.join(fields)}")
+    if abs(values[0] / FREQUENCY - 1) > 1e-6:
+        raise MeasureError(f"frequency {values[0]:g} Hz, expected {FREQUENCY:g}")
+    return {column: (values[1 + 2 * index], values[2 + 2 * index])
+            for index, column in enumerate(columns)}
+
+
+def capacitance_and_q(conductance, susceptance, column=""):
+    """Parallel-equivalent C (F) and Q of one admittance at the bench frequency."""
+    if susceptance <= 0:
+        raise MeasureError(f"{column} is not capacitive ({susceptance} S)")
+    if conductance <= 0:
+        raise MeasureError(f"{column} has no loss ({conductance} S)")
+    return susceptance / (2 * math.pi * FREQUENCY), susceptance / conductance
+
+
+def report(admittances):
+    values = {}
+    worst = math.inf
+    for column, (conductance, susceptance) in admittances.items():
+        capacitance, q = capacitance_and_q(conductance, susceptance, column)
+        values[f"{column}_ff"] = capacitance * 1e15
+        values[f"{column}_q"] = q
+        worst = min(worst, q)
+    return {"q_60ghz": worst, **values}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1:
+        print("usage: python -m fuslc.measure.cap_array DATAFILE", file=sys.stderr)
+        return 2
+    path = Path(argv[0])
+    try:
+        if not path.is_file():
+            raise MeasureError(f"{path} was not written")
+        values = report(read_admittances(path.read_text()))
+    except MeasureError as error:
+        print(f"cap_array: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
