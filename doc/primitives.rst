@@ -355,3 +355,399 @@ are both 23 % below the schematic.
 The tank study must therefore take the varactor from the extracted form, not from the schematic.
 The compare within 5 % stays open until our own extraction exists, and is listed under
 ``scope:primitive:inductor`` in signoff/pending.
+
+MIM capacitor array
+-------------------
+
+The array is a grid of cap_cmim units, each drawn by the kit's Magic generator with ``nx 1 ny 1``
+and placed by the cell. Every row has the same number of active units, with dummy units at both
+of its ends. The units are 1.3 um apart, which keeps neighbouring TopMetal1 plates at least 1.64 um
+apart (TM1.b) at every size, because the generator draws the top plate 0.2 um inside the MIM, or
+1.64 um wide at w or l = 2 um.
+
+- One Metal5 plate under all units is MINUS. It reaches 0.6 um beyond the outer MIM edges
+  (MIM.c) and down under a TopMetal1 bar 1.5 um below the lowest row. A row of TopVia1 joins
+  that bar to the plate, so MINUS is on both Metal5 and TopMetal1.
+- Each active column has a TopMetal1 strap as wide as its top plates, from the lowest plate up
+  to a TopMetal1 bar 1.5 um above the highest row. That bar is PLUS.
+- Each dummy column has the same strap, run down to the MINUS bar instead, so both plates of
+  every dummy are on MINUS. LVS drops them as shorted dummies, and the schematic holds them as
+  ``MINUS MINUS`` instances. They keep the outer active units' surroundings along each row
+  only. The top and bottom rows have no dummies above or below them.
+- Every unit is its own cap_cmim instance in the schematic, with the top plate (PLUS) first.
+
+.. list-table:: Parameters
+   :header-rows: 1
+
+   * - field
+     - meaning
+     - accepted range
+   * - ``w``
+     - unit width along the rows, um
+     - 2 to 30 on the 10 nm grid
+   * - ``l``
+     - unit length along the columns, um
+     - 2 to 30 on the 10 nm grid
+   * - ``rows``
+     - rows of units
+     - 1 to 8
+   * - ``columns``
+     - active units in each row
+     - 1 to 8
+   * - ``dummies``
+     - dummy units at each end of each row
+     - 0 to 2
+
+The kit's own range for a MIM is wider (MIM.a allows 1.14 um, MIM.g 5625 um2). The cell takes the
+range of the Magic generator instead, 2 um to 30 um, because the generator clamps any other size
+without a message and LVS would then fail on the drawn size. The generator draws each unit about
+its centre, so w and l lie on the 10 nm grid. Rows, columns and dummies stop at the largest
+sign-off cell.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - port
+     - function
+   * - PLUS
+     - top plates of the active units (TopMetal1 bar above the array)
+   * - MINUS
+     - bottom plates and the dummies (Metal5 plate, and the TopMetal1 bar below the array)
+
+Every cell below passed DRC, LVS and extraction in ``make test`` at commit 06b5b63, which gave
+the areas. The sign-off extracts the MIM cells with ``parasitics = "rc"``, so that the
+bench's Q includes the resistance of the straps, the bars and the TopVia1 row.
+
+.. list-table:: Sign-off cells of the MIM array
+   :header-rows: 1
+
+   * - cell
+     - area (um2)
+     - holds
+   * - ``cmim_w7_l7_r1_c1_d0``
+     - 116.4
+     - the QVCO's C2
+   * - ``cmim_w14_l14_r1_c1_d0``
+     - 322.2
+     - the QVCO's varactor coupling capacitor
+   * - ``cmim_w2_l2_r1_c1_d0``
+     - 29.4
+     - smallest w, l, rows and columns, no dummies
+   * - ``cmim_w30_l30_r8_c8_d2``
+     - 96241
+     - largest w, l, rows, columns and dummies (96 units)
+   * - ``cmim_w2_l2_r8_c8_d2``
+     - 1275.8
+     - smallest unit in the largest array
+   * - ``cmim_w30_l2_r1_c8_d1``
+     - 2878.7
+     - widest and shortest unit, one row
+   * - ``cmim_w2_l30_r8_c1_d1``
+     - 2511.7
+     - narrowest and longest unit, one column
+
+Extraction of all 34 sign-off cells of the library, the 96-unit cell among them, took 7 s in
+that run, far from the 2 to 3 minutes that the sign-off's notes give for 256 MIM units. Eight rows
+and columns were kept as the limit anyway, so that the library's run stays short.
+
+Bench
+~~~~~
+
+benches/cap_array.sp drives the top plate of each first-cut cell with an AC source at 60 GHz and
+grounds its bottom plate. The top plates sit at vdd. The kit's cap_cmim has no voltage
+coefficient, so the bias only ties the bench to the corner's supply. The measurement
+(``fuslc.measure.cap_array``) takes the parallel-equivalent C = Im(Y) / (2 pi f) and
+Q = Im(Y) / Re(Y) of each cell and prints ``q_60ghz``, the lower Q of the two, for the mim_q row.
+The capacitances and Qs of each cell are printed as ``c2_ff``, ``c2_q``, ``couple_ff`` and
+``couple_q``.
+
+Results
+~~~~~~~
+
+Extracted, from ``signoff sim signoff/primitives.toml cap_array`` at commit 06b5b63. The mim_q
+row (Q of at least 20, stretch) is met at every corner. The lower Q is always the 14 um unit's.
+
+.. list-table:: First-cut MIM cells at 60 GHz, extracted
+   :header-rows: 1
+
+   * - corner
+     - C2 (fF)
+     - C2 Q
+     - coupling C (fF)
+     - coupling Q
+     - q_60ghz
+   * - tt
+     - 77.10
+     - 120.8
+     - 300.88
+     - 45.46
+     - 45.46
+   * - slow_hot
+     - 84.48
+     - 110.0
+     - 330.36
+     - 41.34
+     - 41.34
+   * - fast_cold
+     - 69.74
+     - 134.1
+     - 271.46
+     - 50.49
+     - 50.49
+   * - slow_cold
+     - 84.43
+     - 110.0
+     - 330.16
+     - 41.36
+     - 41.36
+
+Schematic, from ``signoff sim signoff/primitives.toml cap_array --schematic`` at the same commit.
+Here the only loss is the model's own 55 mOhm.
+
+.. list-table:: First-cut MIM cells at 60 GHz, schematic
+   :header-rows: 1
+
+   * - corner
+     - C2 (fF)
+     - C2 Q
+     - coupling C (fF)
+     - coupling Q
+   * - tt
+     - 74.62
+     - 646
+     - 296.23
+     - 162.8
+   * - slow_hot
+     - 82.00
+     - 588
+     - 325.75
+     - 148.1
+   * - fast_cold
+     - 67.25
+     - 717
+     - 266.77
+     - 180.8
+   * - slow_cold
+     - 81.95
+     - 589
+     - 325.55
+     - 148.1
+
+Hand calculation
+~~~~~~~~~~~~~~~~
+
+The kit's cap_cmim is 1.5 fF/um2 of area (cap_carea at the typical corner, 0.9 and 1.1 times
+that at bcs and wcs) plus 40 aF/um of perimeter, in series with 55 mOhm. For 7 um x 7 um that is
+73.50 + 1.12 = 74.62 fF, and for 14 um x 14 um 294.00 + 2.24 = 296.24 fF. With 55 mOhm alone,
+Q = 1 / (2 pi f R C) is 646.3 and 162.8. The schematic run above gives the same four numbers,
+and ``tests/test_passive_measure.py::test_cap_bench_on_the_kit_model_matches_the_area_and_perimeter``
+holds the bench on the kit's model to them within 0.1 %. The QVCO's architecture gives C2 as
+about 60 fF for 7 um x 7 um, but the kit's model gives 74.6 fF for that size (73.5 fF of area
+alone), and 6.3 um x 6.3 um would give 60.5 fF. The QVCO notes must settle the size or the value.
+
+The extracted C2 is 2.48 fF above the hand value, which is the extraction's wiring capacitance
+(1.37 fF from PLUS to MINUS and 1.12 fF from PLUS to the substrate). Its extracted netlist adds
+17 mOhm in PLUS and 223 mOhm in MINUS to the model's 55 mOhm. With 0.295 Ohm and 77.10 fF the
+hand Q is 116.8 against 120.8 simulated, and for the 14 um cell (0.197 Ohm, 300.88 fF) 44.7
+against 45.5. Part of the wiring capacitance is not behind that resistance, which is why the
+simulated Q is a little higher.
+
+Note that the cap_cmim model has no inductance. The kit's RF model of a MIM of the same size,
+cap_rfcmim with a 2 um feed (a different device, drawn with its own guard ring), was run once at
+tt and 60 GHz with ngspice-45 on this deck, after the kit's cornerCAP.lib cap_typ, printing
+Im(Y) / (2 pi f) and Im(Y) / Re(Y) of each source::
+
+   X7 p7 0 0 cap_rfcmim w=7u l=7u wfeed=2u
+   X14 p14 0 0 cap_rfcmim w=14u l=14u wfeed=2u
+   V7 p7 0 dc 0 ac 1
+   V14 p14 0 dc 0 ac 1
+   .control
+   ac lin 1 60e9 60e9
+   .endc
+
+It gave 85.5 fF with a Q of 42 for 7 um x 7 um, and 777 fF with a Q of 4.0 for 14 um x 14 um.
+Under that model the 14 um unit is close to its self-resonance at 60 GHz. The mim_q figure above
+therefore only says that the drawn wiring leaves the cap_cmim model's Q above 20. The tank study
+must take the coupling capacitor from an RF model or an EM run, and a 14 um unit is not a safe
+choice for the coupling capacitor until it has.
+
+rppd resistor array
+-------------------
+
+The array is a single row of rppd segments, each drawn by the kit's Magic generator with
+``bar 0`` (square contacts, for CntB.h1), ``guard 0`` and no vias, and placed 0.48 um apart, the
+generator's own rppd spacing. The active segments lie in the middle of the row, with dummy
+segments at both ends.
+
+- In series, Metal1 links join the segments' ends alternately at the bottom and the top, so the
+  chain runs from PLUS at the bottom of the first active segment to MINUS at the free end of the
+  last one (at the top for an odd count, at the bottom for an even one).
+- In parallel, one Metal1 bar across the tops is PLUS and one across the bottoms is MINUS.
+- A ring of substrate ties 0.6 um outside the segments is SUB. Each dummy segment runs in Metal1
+  from both of its ends to that ring, so it is shorted to SUB and LVS drops it. The schematic
+  holds the dummies as ``SUB SUB`` instances.
+- The kit's rppd subcircuit has a third terminal, bn, for the substrate under the poly. Its xschem
+  symbol has no pin for it, only a ``body`` attribute. The cell gives every segment
+  ``body=SUB``, so bn is the SUB port and the model's substrate capacitance goes to the ring.
+- Magic writes rppd without EXTBlock (111/0). After Magic has written the GDS, the cell adds one
+  EXTBlock rectangle over all segments with KLayout, 0.18 um beyond the poly (Rppd.d), through
+  the ``finish_gds`` step of ``Cell.build``. The .mag views do not carry it.
+
+.. list-table:: Parameters
+   :header-rows: 1
+
+   * - field
+     - meaning
+     - accepted range
+   * - ``w``
+     - segment width, um
+     - 0.5 to 10 on the 10 nm grid
+   * - ``l``
+     - length of each segment's body (its SalBlock), um
+     - 0.5 to 100 on the 10 nm grid
+   * - ``segments``
+     - active segments
+     - 1 to 32
+   * - ``connection``
+     - ``"series"`` or ``"parallel"``
+     - either (one segment is named as series)
+   * - ``dummies``
+     - dummy segments at each end of the row
+     - 0 to 2
+
+The lower edges are the kit's. A segment narrower than 0.5 um breaks Rppd.a, and a shorter one
+breaks Rppd.e (a SalBlock of at least 0.5 um). The kit's PCell allows up to 1 mm in w and l. Our
+upper edges are the largest sign-off cells, chosen to keep the cells to a size that a QVCO bias
+network can use. The generator draws each segment about its centre, so w and l lie on the 10 nm
+grid.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - port
+     - function
+   * - PLUS
+     - first end of the array (Metal1)
+   * - MINUS
+     - second end of the array (Metal1)
+   * - SUB
+     - substrate ring, the rppd body and the dummies (Metal1)
+
+VB divider
+~~~~~~~~~~
+
+The QVCO's first cut takes VB = 0.52 VCC from a divider of 25 equal segments, 12 from VCC to VB
+and 13 from VB to ground. The ratio is then 13 / 25 = 0.52 by count, and only mismatch moves
+it. The segment is 1 um x 30 um, about 7.78 kOhm at tt.
+
+- The whole divider is 194 kOhm, so it takes 10.3 uA from 2.0 V. VB feeds only the varactor
+  gates, which take no DC current, so the divider is not loaded.
+- One 13-segment leg has 390 um2 of poly. The hand estimate below puts the 3-sigma mismatch of
+  two such legs at 0.38 %, within the +-1 % of rppd_matching with room for the spread of a
+  12-sample estimate.
+- Its source resistance at VB is 12 x 13 / 25 segments, 48.5 kOhm. A low-pass corner near
+  100 kHz at VB (design review, row 9) then needs about 33 pF at VB. A larger segment would
+  lower that capacitor at the cost of rppd area. That choice belongs to the QVCO.
+- One dummy at each end of each leg keeps the outer segments' surroundings.
+
+Every cell below passed DRC, LVS and extraction in ``make test`` at commit 06b5b63, which gave
+the areas.
+
+.. list-table:: Sign-off cells of the rppd array
+   :header-rows: 1
+
+   * - cell
+     - area (um2)
+     - holds
+   * - ``rppd_w1_l30_s13_d1``
+     - 834.7
+     - the VB divider's lower leg, the bench's cell
+   * - ``rppd_w1_l30_s12_d1``
+     - 784.5
+     - the VB divider's upper leg (an even series chain)
+   * - ``rppd_w05_l05_s1_d0``
+     - 15.0
+     - smallest w, l and segments, no dummies
+   * - ``rppd_w10_l100_p32_d2``
+     - 39469
+     - largest w, l, segments and dummies, in parallel
+   * - ``rppd_w05_l05_s32_d2``
+     - 168.0
+     - smallest segment, most segments in series, most dummies
+   * - ``rppd_w10_l05_s1_d0``
+     - 57.4
+     - widest and shortest segment
+   * - ``rppd_w05_l100_p2_d1``
+     - 655.0
+     - narrowest and longest segment, two in parallel
+
+Bench
+~~~~~
+
+benches/res_array.sp holds two instances of ``rppd_w1_l30_s13_d1`` with 0.52 vdd across each, as
+across the divider's lower leg, and SUB grounded. The measurement (``fuslc.measure.res_array``)
+takes R = V / I of each and prints ``mismatch_pct`` = 100 (R1 - R2) / mean, the mean as
+``r_kohm``, and each one as ``left_kohm`` and ``right_kohm``. Without mismatch both are equal and
+``mismatch_pct`` is 0. The rppd_matching row judges it over 12 mismatch samples.
+
+Results
+~~~~~~~
+
+Extracted, from ``signoff sim signoff/primitives.toml res_array --corner CORNER --samples 0``
+(nominal) and ``... --samples 12`` (mismatch) at commit 06b5b63. The sign-off extracts these
+cells without wiring resistance, so the extracted resistance equals the schematic's. The
+mismatch samples use the same 12 seeds at every corner, which is why the spread barely moves.
+
+.. list-table:: rppd_w1_l30_s13_d1, extracted
+   :header-rows: 1
+
+   * - corner
+     - R (kOhm)
+     - mismatch mean (%)
+     - mismatch sigma (%)
+     - mean - 3 sigma to mean + 3 sigma (%)
+   * - tt
+     - 101.11
+     - 0.052
+     - 0.100
+     - -0.248 to 0.352
+   * - slow_hot
+     - 113.30
+     - 0.052
+     - 0.100
+     - -0.249 to 0.352
+   * - fast_cold
+     - 90.28
+     - 0.051
+     - 0.100
+     - -0.248 to 0.351
+   * - slow_cold
+     - 110.13
+     - 0.052
+     - 0.100
+     - -0.249 to 0.352
+
+On the schematic (``signoff sim signoff/primitives.toml res_array --schematic --samples 12``)
+the band at tt is -0.358 % to 0.423 % (sigma 0.130 %). The extracted netlist numbers its devices
+in another order, so the same seeds draw other samples.
+
+Hand calculation
+~~~~~~~~~~~~~~~~
+
+The kit's rppd is 260 Ohm/sq at tt over a width of w + 0.012 um (0.006 um in the subcircuit and
+0.006 um in the model), plus 35 Ohm um / w at each end. One segment of 1 um x 30 um is
+260 x 30 / 1.012 + 2 x 35 = 7777.5 Ohm, and 13 of them are 101.11 kOhm, which the tt row above
+gives. ``tests/test_passive_measure.py::test_res_bench_on_the_kit_model_matches_sheet_and_end_resistance``
+holds the bench on the kit's model to it within 0.2 %.
+
+The model's local variation is 1.5 % um of sheet resistance, 0.01 um^1.5 of width and
+0.01 um^1.5 of length. For one segment that is a relative sigma of
+sqrt(1.5^2 / 30.2 + (0.01 / sqrt(30) / 1.012)^2 + (0.01 / 30)^2) = 0.329 % of its body, or 0.326 %
+of the segment with its ends. Over 13 segments and for the difference of two arrays the hand
+sigma of ``mismatch_pct`` is 0.326 x sqrt(2 / 13) = 0.128 %. The 12 samples of the schematic
+gave 0.130 %, and
+``tests/test_passive_measure.py::test_res_mismatch_spread_matches_the_kit_mismatch_coefficients``
+runs the same 12 seeds on the kit's model and asks for 0.6 to 1.5 times the hand value. Note
+that the kit draws each number of standard deviations from a distribution with a mean of 1, not
+0, so every sample reads high on its own (0.13 % by hand, 0.15 % over the 12 samples), which
+cancels in the difference.
