@@ -1,5 +1,6 @@
-from .cells import GuardRing, GuardRingSample, HbtCrossPair, HbtDiffPair, VaractorArray
+from .cells import (CapArray, GuardRing, GuardRingSample, HbtCrossPair, HbtDiffPair, ResArray,
+                    VaractorArray)
 from .kit import KIT, ParameterError, ToolError
 
-__all__ = ["GuardRing", "GuardRingSample", "HbtCrossPair", "HbtDiffPair",
+__all__ = ["CapArray", "GuardRing", "GuardRingSample", "HbtCrossPair", "HbtDiffPair", "ResArray",
            "VaractorArray", "KIT", "ParameterError", "ToolError"]

@@ -1,6 +1,9 @@
+from .cap_array import CapArray
 from .guard_ring import GuardRing, GuardRingSample
-from .hbt_diff_pair import HbtDiffPair
 from .hbt_cross_pair import HbtCrossPair
+from .hbt_diff_pair import HbtDiffPair
+from .res_array import ResArray
 from .varactor import VaractorArray
 
-__all__ = ["GuardRing", "GuardRingSample", "HbtCrossPair", "HbtDiffPair", "VaractorArray"]
+__all__ = ["CapArray", "GuardRing", "GuardRingSample", "HbtCrossPair", "HbtDiffPair", "ResArray",
+           "VaractorArray"]
