@@ -171,7 +171,7 @@ def test_dummies_reach_the_ring_and_the_actives_do_not():
     script = cell.layout(None)
     metal = [rect for layer, rect in script.shapes if layer == "metal1"]
     low_y = -res_array.LINK_REACH_UM
-    reaching = {round(rect.x1, 3) for rect in metal if rect.y1 < low_y}
+    reaching = {round(rect.x1, 3) for rect in metal if rect.y1 < low_y < rect.y2}
     dummies = [0, 1, cell.count - 2, cell.count - 1]
     assert reaching == {round(cell.strips(index)[0].x1, 3) for index in dummies}
 

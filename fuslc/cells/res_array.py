@@ -1,3 +1,4 @@
+import math
 from dataclasses import dataclass
 
 from ..kit import (CENTRED_GRID_UM, KIT, ParameterError, require_grid, require_int, require_kit,
@@ -6,7 +7,7 @@ from ..kitcells import run_klayout
 from ..layout import MagicScript, Rect
 from ..schematic import Port, Schematic
 from .base import Cell
-from .guard_ring import ring_around
+from .guard_ring import BOX_UM, ring_around
 
 DEVICE = "rppd"
 W_MIN_UM = 0.5            # Rppd.a, the kit's smallest rppd width
@@ -172,6 +173,10 @@ class ResArray(Cell):
                                            self.poly(self.count - 1).x2, high_y))
         script.comment("GUARD RING")
         box = inner.grown(RING_GAP_UM)
+        # The guard ring's smallest box is 2.5 um a side, so a one-segment array is padded to it
+        spare_x = math.ceil(max(0.0, BOX_UM[0] - box.width) / 0.01 - 1e-6) * 0.005
+        spare_y = math.ceil(max(0.0, BOX_UM[0] - box.height) / 0.01 - 1e-6) * 0.005
+        box = Rect(box.x1 - spare_x, box.y1 - spare_y, box.x2 + spare_x, box.y2 + spare_y)
         ring = ring_around(script, box, "SUB")
         outer = ring.outer.moved(round(box.x1, 4), round(box.y1, 4))
 
