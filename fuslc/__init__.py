@@ -1,4 +1,4 @@
-from .cells import GuardRing, GuardRingSample, HbtCrossPair, VaractorArray
+from .cells import CurrentMirror, GuardRing, GuardRingSample, HbtCrossPair, VaractorArray
 from .kit import KIT, ParameterError, ToolError
 
-__all__ = ["GuardRing", "GuardRingSample", "HbtCrossPair", "VaractorArray", "KIT", "ParameterError", "ToolError"]
+__all__ = ["CurrentMirror", "GuardRing", "GuardRingSample", "HbtCrossPair", "VaractorArray", "KIT", "ParameterError", "ToolError"]

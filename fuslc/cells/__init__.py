@@ -1,5 +1,6 @@
+from .current_mirror import CurrentMirror
 from .guard_ring import GuardRing, GuardRingSample
 from .hbt_cross_pair import HbtCrossPair
 from .varactor import VaractorArray
 
-__all__ = ["GuardRing", "GuardRingSample", "HbtCrossPair", "VaractorArray"]
+__all__ = ["CurrentMirror", "GuardRing", "GuardRingSample", "HbtCrossPair", "VaractorArray"]

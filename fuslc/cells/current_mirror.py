@@ -1,0 +1,387 @@
+from dataclasses import dataclass
+from fractions import Fraction
+
+from ..kit import (CENTRED_GRID_UM, KIT, ParameterError, ToolError, require_grid, require_int,
+                   require_kit, require_range, um_token)
+from ..kitcells import make_mos_row, mos_row_tcl
+from ..layout import MagicScript, Rect
+from ..schematic import Port, Schematic
+from .base import Cell
+from .guard_ring import BOX_UM, ring_around
+
+
+@dataclass(frozen=True)
+class MosKind:
+    token: str              # in the cell name
+    l_min: float            # model range
+    ring: str               # guard ring kind
+    latchup_rule: str
+    side: float             # generated row beyond its diffusion, left and right
+    below: float            # generated row below its diffusion
+    margin: float           # generated row height beyond w
+
+
+# The row margins are those of the generated rows; layout() checks them on the drawn row.
+DEVICES = {
+    "sg13_lv_nmos": MosKind("lvn", 0.13, "substrate", "LU.b", 0.0, 0.18, 0.55),
+    "sg13_hv_nmos": MosKind("hvn", 0.45, "substrate", "LU.b", 0.27, 0.28, 0.65),
+    "sg13_lv_pmos": MosKind("lvp", 0.13, "nwell", "LU.a", 0.31, 0.31, 0.68),
+    "sg13_hv_pmos": MosKind("hvp", 0.40, "nwell", "LU.a", 0.62, 0.62, 1.24),
+}
+PATTERNS = {"interdigitated": "id", "common_centroid": "cc"}
+
+# PARAMETER RANGES
+W_UM = (0.30, 10.0)       # Cnt.a plus two Cnt.c, up to the model's width
+L_MAX_UM = 10.0
+FINGERS = (2, 16)         # per unit, even so that every unit has its own drain columns
+OUTPUTS = (1, 4)
+RATIO = (1, 64)
+DUMMIES = (0, 4)
+PER_ROW = (1, 64)
+
+# GEOMETRY
+GATE_SPACE_UM = 0.38      # between the generator's gates
+ROW_ENDS_UM = 0.30        # row diffusion beyond nf gate pitches
+DUMMY_SPACE_UM = 0.07     # Gat.d
+DUMMY_AREA_UM2 = 0.1      # Gat.e with margin
+RING_GAP_UM = 0.6
+TRACK_WIDTH_UM = 0.3      # Metal2 under each row, one a net
+TRACK_SPACE_UM = 0.25
+TRACK_GAP_UM = 0.3        # lowest track to the row
+ROW_GAP_UM = 0.4          # gate strap to the next row's tracks
+BUS_WIDTH_UM = 0.6        # Metal3, one a net
+BUS_SPACE_UM = 0.4
+BUS_GAP_UM = 0.5
+COLUMN_OVERLAP_UM = 0.1
+VIA_INSET_UM = 0.05       # endcap of a single via in a 0.3 um line
+STRAP_PAD_UM = 0.05       # the 0.29 um gate strap is too narrow for a Via2
+COLUMN_VIA_INSET_UM = 0.03
+LABEL_UM = 0.3
+LATCHUP_UM = 20.0
+ROUNDING_UM = 1e-6
+
+
+def interleave(counts):
+    """Net indices spread in proportion to counts, each placed when it lags its share most."""
+    total = sum(counts)
+    placed = [0] * len(counts)
+    order = []
+    for step in range(1, total + 1):
+        lag = [Fraction(count * step, total) - done for count, done in zip(counts, placed)]
+        net = max(range(len(counts)), key=lambda index: (lag[index], -index))
+        placed[net] += 1
+        order.append(net)
+    return order
+
+
+@dataclass(frozen=True)
+class RowShape:
+    """A generated row about its own origin, reduced to what the plan needs."""
+    bbox: Rect
+    activ: Rect
+    pitch: float
+
+
+@dataclass(frozen=True)
+class Plan:
+    box: Rect               # ring inner edge
+    origins: tuple          # generator origin of each row
+    tracks: tuple           # per row: ((net, Rect), ...), nearest the row first
+    buses: dict             # net to Metal3 bus
+    diffusion: Rect         # span of every row's diffusion
+
+    def latchup_reach(self):
+        """Largest distance from any diffusion point to the nearest side of the ring."""
+        def farthest(low, high, start, end):
+            middle = (start + end) / 2
+            point = min(max(middle, low), high)
+            return min(point - start, end - point)
+
+        across = farthest(self.diffusion.x1, self.diffusion.x2, self.box.x1, self.box.x2)
+        upwards = farthest(self.diffusion.y1, self.diffusion.y2, self.box.y1, self.box.y2)
+        return min(across, upwards)
+
+
+@dataclass(frozen=True)
+class CurrentMirror(Cell):
+    """A diode-connected input unit and outputs of whole numbers of equal units.
+
+    Every unit has `fingers` gates of width w, its drain on the odd columns inside it and its
+    sources shared with its neighbours, so a row of units is one generated device.
+    """
+
+    device: str = "sg13_lv_nmos"
+    w: float = 10.0
+    l: float = 1.0
+    fingers: int = 2
+    ratios: tuple = (1,)
+    pattern: str = "interdigitated"
+    dummies: int = 1
+    per_row: int = 1
+    kit: str = KIT
+
+    primitive = "current mirror"
+
+    def __post_init__(self):
+        require_kit(self.kit)
+        if self.device not in DEVICES:
+            raise ParameterError(f"device {self.device!r} is not one of {sorted(DEVICES)}")
+        if self.pattern not in PATTERNS:
+            raise ParameterError(f"pattern {self.pattern!r} is not one of {sorted(PATTERNS)}")
+        self.settle_numbers()
+        require_range("finger width w (um)", self.w, W_UM)
+        require_range("finger length l (um)", self.l, (self.kind.l_min, L_MAX_UM))
+        centred = ", because the generator draws each finger about its centre"
+        require_grid("w", self.w, CENTRED_GRID_UM, centred)
+        require_grid("l", self.l, CENTRED_GRID_UM, centred)
+        require_int("fingers per unit", self.fingers, *FINGERS)
+        if self.fingers % 2:
+            raise ParameterError(f"fingers per unit = {self.fingers} is odd; a unit must end on "
+                                 f"source columns so that neighbours share only the source")
+        if isinstance(self.ratios, list):
+            object.__setattr__(self, "ratios", tuple(self.ratios))
+        if not isinstance(self.ratios, tuple):
+            raise ParameterError(f"ratios must be a tuple of whole numbers, not {self.ratios!r}")
+        require_int("number of outputs", len(self.ratios), *OUTPUTS)
+        for index, ratio in enumerate(self.ratios, 1):
+            require_int(f"ratio of OUT{index}", ratio, *RATIO)
+        require_int("dummies", self.dummies, *DUMMIES)
+        require_int("units per row", self.per_row, *PER_ROW)
+        if self.per_row > self.units:
+            raise ParameterError(f"units per row = {self.per_row} is more than the "
+                                 f"{self.units} units")
+        if self.pattern == "common_centroid":
+            self.require_common_centroid()
+        plan = self.plan(self.estimated_row)
+        for side, size in (("width", plan.box.width), ("height", plan.box.height)):
+            if size > BOX_UM[1]:
+                raise ParameterError(f"the guard ring's box {side} would be {size:.1f} um, more "
+                                     f"than the ring's {BOX_UM[1]:g} um; use more or fewer "
+                                     f"units a row")
+        reach = plan.latchup_reach()
+        if reach > LATCHUP_UM + ROUNDING_UM:
+            raise ParameterError(f"the diffusion reaches {reach:.2f} um from the guard ring, more "
+                                 f"than the {LATCHUP_UM:g} um of {self.kind.latchup_rule}; use "
+                                 f"fewer units a row or fewer rows")
+
+    def require_common_centroid(self):
+        if self.units % self.per_row:
+            raise ParameterError(f"a common centroid needs full rows; {self.units} units do not "
+                                 f"fill rows of {self.per_row}")
+        odd = [net for net, ratio in zip(self.nets[1:], self.ratios) if ratio % 2]
+        if odd:
+            raise ParameterError(f"a common centroid needs an even ratio on every output around "
+                                 f"the input unit in the middle; {', '.join(odd)} are odd")
+
+    @property
+    def kind(self):
+        return DEVICES[self.device]
+
+    @property
+    def name(self):
+        ratios = "x".join(str(ratio) for ratio in self.ratios)
+        return (f"mirror_{self.kind.token}_w{um_token(self.w)}_l{um_token(self.l)}"
+                f"_f{self.fingers}_r{ratios}_{PATTERNS[self.pattern]}_d{self.dummies}"
+                f"_p{self.per_row}")
+
+    @property
+    def nets(self):
+        return ["IN"] + [f"OUT{index}" for index in range(1, len(self.ratios) + 1)]
+
+    @property
+    def counts(self):
+        return [1] + list(self.ratios)
+
+    @property
+    def units(self):
+        return sum(self.counts)
+
+    @property
+    def pitch(self):
+        return self.l + GATE_SPACE_UM
+
+    def placement(self):
+        """Net of each unit, row by row from the bottom, left to right.
+
+        The input unit takes the middle place of the array. Interdigitated outputs fill the
+        other places row by row, every other row right to left.
+        """
+        outputs = self.nets[1:]
+        rows = -(-self.units // self.per_row)
+        if self.pattern == "common_centroid":
+            half = [outputs[index] for index in interleave([ratio // 2 for ratio in self.ratios])]
+            slots = half + ["IN"] + half[::-1]
+            return [slots[start:start + self.per_row] for start in range(0, self.units,
+                                                                          self.per_row)]
+
+        lengths = [self.per_row] * (rows - 1) + [self.units - self.per_row * (rows - 1)]
+        placed = [[None] * length for length in lengths]
+        middle = ((rows - 1) // 2, self.per_row // 2)
+        placed[middle[0]][middle[1]] = "IN"
+        order = iter(outputs[index] for index in interleave(list(self.ratios)))
+        for row, length in enumerate(lengths):
+            columns = range(length - 1, -1, -1) if row % 2 else range(length)
+            for column in columns:
+                if (row, column) != middle:
+                    placed[row][column] = next(order)
+        return placed
+
+    def ports(self):
+        return [Port(net, "inout") for net in self.nets] + [Port("S", "inout"),
+                                                            Port("B", "inout")]
+
+    def schematic(self):
+        sheet = Schematic(self.ports(), self.note())
+        count = {}
+        for row in self.placement():
+            for net in row:
+                count[net] = count.get(net, 0) + 1
+                name = "MIN" if net == "IN" else f"M{net}_{count[net]}"
+                sheet.add(self.device, name, {"D": net, "G": "IN", "S": "S", "B": "B"},
+                          {"w": f"{self.fingers * self.w:g}u", "l": f"{self.l:g}u",
+                           "ng": self.fingers, "m": 1, "model": self.device,
+                           "spiceprefix": "X"})
+        return sheet
+
+    # PLAN
+
+    def estimated_row(self, fingers):
+        kind = self.kind
+        width = fingers * self.pitch + ROW_ENDS_UM
+        activ = Rect(kind.side, kind.below, kind.side + width, kind.below + self.w)
+        return RowShape(Rect(0, 0, width + 2 * kind.side, self.w + kind.margin), activ,
+                        self.pitch)
+
+    def dummy_reach(self, pitch):
+        if not self.dummies:
+            return 0.0
+        return DUMMY_SPACE_UM + self.l + (self.dummies - 1) * pitch
+
+    def row_nets(self, row):
+        present = set(row)
+        return ["S"] + [net for net in self.nets if net in present]
+
+    def plan(self, row_shape):
+        """Where every row, track and bus goes, for rows of the given shape."""
+        placement = self.placement()
+        shapes = [row_shape(len(row) * self.fingers) for row in placement]
+        pitch = shapes[0].pitch
+        outside = max(max(shape.activ.x1 - shape.bbox.x1 for shape in shapes),
+                      self.dummy_reach(pitch))
+        activ_x = RING_GAP_UM + outside
+
+        origins, tracks = [], []
+        y = RING_GAP_UM
+        for row, shape in zip(placement, shapes):
+            nets = self.row_nets(row)
+            block = len(nets) * (TRACK_WIDTH_UM + TRACK_SPACE_UM) - TRACK_SPACE_UM
+            top = y + block
+            row_tracks = []
+            for index, net in enumerate(nets):
+                upper = top - index * (TRACK_WIDTH_UM + TRACK_SPACE_UM)
+                row_tracks.append((net, Rect(0, upper - TRACK_WIDTH_UM, 0, upper)))
+            origin_y = top + TRACK_GAP_UM - shape.bbox.y1
+            origins.append((activ_x - shape.activ.x1, origin_y))
+            tracks.append(tuple(row_tracks))
+            y = origin_y + shape.bbox.y2 + ROW_GAP_UM
+        height = y - ROW_GAP_UM + RING_GAP_UM
+
+        right = max(origin[0] + shape.activ.x2 + max(shape.bbox.x2 - shape.activ.x2,
+                                                     self.dummy_reach(pitch))
+                    for origin, shape in zip(origins, shapes))
+        buses = {}
+        x = right + BUS_GAP_UM
+        for net in ["S"] + self.nets:
+            buses[net] = Rect(x, RING_GAP_UM, x + BUS_WIDTH_UM, height - RING_GAP_UM)
+            x += BUS_WIDTH_UM + BUS_SPACE_UM
+        width = x - BUS_SPACE_UM + RING_GAP_UM
+
+        activs = [shape.activ.moved(*origin) for origin, shape in zip(origins, shapes)]
+        diffusion = activs[0]
+        for activ in activs[1:]:
+            diffusion = diffusion.union(activ)
+        return Plan(Rect(0, 0, width, height), tuple(origins), tuple(tracks), buses, diffusion)
+
+    def latchup_reach(self):
+        return self.plan(self.estimated_row).latchup_reach()
+
+    # LAYOUT
+
+    def layout(self, kit_dir):
+        placement = self.placement()
+        drawn = {}
+        for row in placement:
+            fingers = len(row) * self.fingers
+            if fingers not in drawn:
+                drawn[fingers] = make_mos_row(self.device, self.w, self.l, fingers, kit_dir)
+
+        def drawn_shape(fingers):
+            row = drawn[fingers]
+            pitch = row.gates[1].x1 - row.gates[0].x1
+            return RowShape(row.bbox, row.activ, pitch)
+
+        plan = self.plan(drawn_shape)
+        reach = plan.latchup_reach()
+        if reach > LATCHUP_UM + ROUNDING_UM:
+            raise ToolError(f"{self.name}: the generated rows put the diffusion {reach:.2f} um "
+                            f"from the ring ({self.kind.latchup_rule})")
+
+        script = MagicScript(self.name)
+        script.comment("BUSES")
+        for bus in plan.buses.values():
+            script.paint("metal3", bus)
+
+        for index, (row, origin, tracks) in enumerate(zip(placement, plan.origins, plan.tracks)):
+            geometry = drawn[len(row) * self.fingers]
+            x, y = origin
+            script.comment(f"ROW {index + 1}")
+            script.generate(x, y, mos_row_tcl(self.device, f"row{index + 1}", self.w, self.l,
+                                              len(row) * self.fingers))
+            self.draw_dummies(script, geometry, x, y)
+
+            columns = [column.moved(x, y) for column in geometry.columns]
+            owners = ["S" if number % 2 == 0 else row[number // self.fingers]
+                      for number in range(len(columns))]
+            for net, track in tracks:
+                own = [column for column, owner in zip(columns, owners) if owner == net]
+                bus = plan.buses[net]
+                line = Rect(own[0].x1, track.y1, bus.x2, track.y2)
+                script.paint("metal2", line)
+                for column in own:
+                    script.paint("metal1", Rect(column.x1, line.y1, column.x2,
+                                                column.y1 + COLUMN_OVERLAP_UM))
+                    script.paint("via1", Rect(column.x1 + COLUMN_VIA_INSET_UM,
+                                              line.y1 + VIA_INSET_UM,
+                                              column.x2 - COLUMN_VIA_INSET_UM,
+                                              line.y2 - VIA_INSET_UM))
+                script.paint("via2", Rect(bus.x1, line.y1, bus.x2, line.y2).grown(-VIA_INSET_UM))
+
+            # Gate strap to the IN bus, which closes the diode connection
+            strap = geometry.gate_strap.moved(x, y)
+            bus = plan.buses["IN"]
+            script.paint("metal2", Rect(strap.x1, strap.y1, bus.x2, strap.y2))
+            pad = Rect(bus.x1, strap.y1 - STRAP_PAD_UM, bus.x2, strap.y2 + STRAP_PAD_UM)
+            script.paint("metal2", pad)
+            script.paint("via2", pad.grown(-VIA_INSET_UM))
+
+        script.comment("GUARD RING")
+        ring_around(script, plan.box, "B", kind=self.kind.ring)
+
+        script.comment("LABELS")
+        for net, bus in plan.buses.items():
+            script.label(net, Rect(bus.x1, bus.y1, bus.x2, bus.y1 + LABEL_UM), "metal3")
+        return script
+
+    def draw_dummies(self, script, geometry, x, y):
+        if not self.dummies:
+            return
+        pitch = geometry.gates[1].x1 - geometry.gates[0].x1
+        top = max(gate.y2 for gate in geometry.gates)
+        bottom = min(gate.y1 for gate in geometry.gates)
+        bottom = min(bottom, top - DUMMY_AREA_UM2 / self.l)
+        activ = geometry.activ.moved(x, y)
+        for step in range(self.dummies):
+            left = activ.x1 - DUMMY_SPACE_UM - self.l - step * pitch
+            right = activ.x2 + DUMMY_SPACE_UM + step * pitch
+            for x1 in (left, right):
+                script.paint("poly", Rect(x1, y + bottom, x1 + self.l, y + top))

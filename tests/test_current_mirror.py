@@ -1,0 +1,267 @@
+from collections import Counter
+from pathlib import Path
+
+import pytest
+
+from fuslc import CurrentMirror, ParameterError, ToolError
+from fuslc.cells import current_mirror
+from fuslc.cells.current_mirror import interleave
+from fuslc.kitcells import MosRowGeometry
+from fuslc.layout import Rect
+from fuslc.library import PRIMITIVES
+
+XSCHEM = Path(__file__).parents[1] / "xschem"
+QVCO_TAIL = dict(device="sg13_lv_nmos", w=10.0, l=1.0, fingers=8, ratios=(60, 60), per_row=41)
+LDO_LOAD = dict(device="sg13_hv_pmos", w=5.0, l=2.0, fingers=4, ratios=(1,), per_row=2)
+L_MIN = {"sg13_lv_nmos": 0.13, "sg13_hv_nmos": 0.45, "sg13_lv_pmos": 0.13, "sg13_hv_pmos": 0.4}
+MIRRORS = [cell for cell in PRIMITIVES if isinstance(cell, CurrentMirror)]
+
+
+def small(**values):
+    base = dict(w=1.0, l=0.13, fingers=2, ratios=(1,), dummies=0, per_row=1)
+    base.update(values)
+    return base
+
+
+# NAMES
+
+
+def test_block_mirror_names():
+    assert CurrentMirror(**QVCO_TAIL).name == "mirror_lvn_w10_l1_f8_r60x60_id_d1_p41"
+    assert CurrentMirror(**LDO_LOAD).name == "mirror_hvp_w5_l2_f4_r1_id_d1_p2"
+
+
+@pytest.mark.parametrize("change", [
+    {"device": "sg13_lv_pmos"}, {"w": 1.1}, {"l": 0.14}, {"fingers": 4}, {"ratios": (2,)},
+    {"ratios": (1, 1)}, {"dummies": 1}, {"per_row": 2}, {"ratios": (2,), "per_row": 3},
+])
+def test_every_drawing_parameter_changes_the_name(change):
+    first = CurrentMirror(**small(ratios=(1, 1)) if "ratios" not in change else small())
+    second = CurrentMirror(**{**small(), **change})
+    assert first.name != second.name
+
+
+def test_ratios_as_a_list_give_the_same_cell():
+    assert CurrentMirror(**small(ratios=[2, 3])) == CurrentMirror(**small(ratios=(2, 3)))
+
+
+# PARAMETER LIMITS
+
+
+@pytest.mark.parametrize("device", sorted(L_MIN))
+def test_each_device_refuses_just_below_its_length(device):
+    with pytest.raises(ParameterError, match="length"):
+        CurrentMirror(**small(device=device, l=round(L_MIN[device] - 0.01, 2)))
+    CurrentMirror(**small(device=device, l=L_MIN[device]))
+
+
+@pytest.mark.parametrize("values, says", [
+    (small(w=0.29), "outside"), (small(w=10.01), "outside"), (small(l=10.01), "outside"),
+    (small(w=0.305), "0.01 um grid"), (small(l=0.135), "0.01 um grid"),
+    (small(fingers=0), "outside"), (small(fingers=3), "odd"), (small(fingers=17), "outside"),
+    (small(fingers=18), "outside"), (small(ratios=()), "outputs"),
+    (small(ratios=(1, 1, 1, 1, 1)), "outputs"), (small(ratios=(0,)), "OUT1"),
+    (small(ratios=(65,)), "OUT1"), (small(ratios=(1, 2.0)), "OUT2"),
+    (small(ratios=(True,)), "OUT1"), (small(ratios="60"), "tuple"),
+    (small(dummies=-1), "dummies"), (small(dummies=5), "dummies"),
+    (small(per_row=0), "per row"), (small(ratios=(64,), per_row=65), "per row"),
+    (small(per_row=3), "more than the 2 units"),
+    (small(device="sg13_lv_nfet"), "device"), (small(pattern="random"), "pattern"),
+    (small(ratios=(2, 3), pattern="common_centroid", per_row=3), "OUT2"),
+    (small(ratios=(2, 2), pattern="common_centroid", per_row=2), "full rows"),
+])
+def test_refuses(values, says):
+    with pytest.raises(ParameterError, match=says):
+        CurrentMirror(**values)
+
+
+@pytest.mark.parametrize("values", [
+    small(w=0.3), small(w=10.0), small(l=10.0), small(fingers=16), small(ratios=(1, 1, 1, 1)),
+    small(ratios=(64,), per_row=64), small(dummies=4), small(ratios=(2,), per_row=3),
+    small(ratios=(2, 4), pattern="common_centroid", per_row=7),
+])
+def test_accepts_the_edges(values):
+    CurrentMirror(**values)
+
+
+# Each case lies just past the edge of a range narrowed for the layout.
+NARROWED = [
+    pytest.param(small(w=0.29), "outside", id="w_0p29"),
+    pytest.param(small(w=0.305), "grid", id="w_0p305"),
+    pytest.param(small(fingers=3), "odd", id="fingers_3"),
+    pytest.param(dict(QVCO_TAIL, per_row=40), "LU.b", id="qvco_tail_four_rows"),
+    pytest.param(dict(device="sg13_lv_nmos", w=10.0, l=8.48, fingers=2, ratios=(7,), dummies=0,
+                      per_row=2), "LU.b", id="mirror_lvn_w10_l8p48_f2_r7_id_d0_p2"),
+    pytest.param(dict(device="sg13_hv_pmos", w=10.0, l=8.17, fingers=2, ratios=(7,), dummies=0,
+                      per_row=2), "LU.a", id="mirror_hvp_w10_l8p17_f2_r7_id_d0_p2"),
+    pytest.param(dict(QVCO_TAIL, per_row=45), "box width", id="qvco_tail_rows_of_45"),
+    pytest.param(small(ratios=(2, 3), pattern="common_centroid", per_row=3), "odd",
+                 id="common_centroid_odd_ratio"),
+]
+
+
+@pytest.mark.parametrize("values, rule", NARROWED)
+def test_narrowed_range_is_refused_before_any_file(values, rule, tmp_path):
+    with pytest.raises(ParameterError, match=rule):
+        CurrentMirror(**values).build(tmp_path)
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_wrong_kit_is_refused_before_any_file(tmp_path):
+    with pytest.raises(ParameterError, match="nokit"):
+        CurrentMirror(kit="nokit").build(tmp_path)
+    assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("values, says", [
+    ({"w": float("nan")}, "finite"), ({"l": "1"}, "number"), ({"w": None}, "number"),
+])
+def test_garbled_numbers_are_refused(values, says):
+    with pytest.raises(ParameterError, match=says):
+        CurrentMirror(**values)
+
+
+# LATCH-UP REACH
+
+
+@pytest.mark.parametrize("values, reach", [
+    # Three rows: 0.6 + 0.3 + 0.55 + 10 um tall each (S, OUT1 and OUT2 or IN tracks), 0.4 um
+    # between rows and 0.6 um to the ring; one row carries a fourth track.
+    (QVCO_TAIL, (0.6 * 2 + 3 * (0.3 + 10.55) + 2 * 0.4 + 3 * 1.4 + 0.55) / 2),
+    # Two units of 2 x 8.85 um a row, 0.6 + 17.7 + 0.3 + 0.5 + 0.6 + 3 x 1.0 - 0.4 um wide
+    (dict(device="sg13_lv_nmos", w=10.0, l=8.47, fingers=2, ratios=(7,), dummies=0, per_row=2),
+     (0.6 + 4 * 8.85 + 0.3 + 0.5 + 3 * 1.0 - 0.4 + 0.6) / 2),
+])
+def test_latchup_reach_by_hand(values, reach):
+    assert CurrentMirror(**values).latchup_reach() == pytest.approx(reach)
+
+
+def test_latchup_reach_takes_the_nearer_side():
+    plan = current_mirror.Plan(Rect(0, 0, 100, 30), (), (), {}, Rect(1, 2, 99, 28))
+    assert plan.latchup_reach() == pytest.approx(15)
+    turned = current_mirror.Plan(Rect(0, 0, 30, 100), (), (), {}, Rect(2, 1, 28, 99))
+    assert turned.latchup_reach() == pytest.approx(15)
+
+
+def test_latchup_reach_of_diffusion_off_the_middle():
+    plan = current_mirror.Plan(Rect(0, 0, 100, 100), (), (), {}, Rect(1, 1, 30, 99))
+    assert plan.latchup_reach() == pytest.approx(30)
+
+
+def fake_row(fingers, extra):
+    """A generated lv nMOS row of l = 8.47 um, `extra` um wider than estimated."""
+    pitch = 8.85
+    width = fingers * pitch + 0.3 + extra
+    gates = tuple(Rect(0.34 + i * pitch, 0, 0.34 + i * pitch + 8.47, 10.25)
+                  for i in range(fingers))
+    columns = tuple(Rect(0.02 + i * pitch, 0.25, 0.28 + i * pitch, 10.11)
+                    for i in range(fingers + 1))
+    return MosRowGeometry(bbox=Rect(0, 0, width, 10.55), activ=Rect(0, 0.18, width, 10.18),
+                          gates=gates, gate_strap=Rect(0.15, 10.255, width - 0.15, 10.545),
+                          columns=columns)
+
+
+@pytest.mark.parametrize("extra, fails", [(0.0, False), (0.1, True)])
+def test_drawn_rows_are_held_to_latchup_reach(monkeypatch, extra, fails, tmp_path):
+    # The estimate puts the middle of the 40 um wide box exactly 20 um from the ring.
+    monkeypatch.setattr(current_mirror, "make_mos_row",
+                        lambda device, w, l, fingers, kit_dir: fake_row(fingers, extra))
+    cell = CurrentMirror(device="sg13_lv_nmos", w=10.0, l=8.47, fingers=2, ratios=(7,),
+                         dummies=0, per_row=2)
+    if fails:
+        with pytest.raises(ToolError, match="LU.b"):
+            cell.build(tmp_path)
+        assert [path for path in tmp_path.rglob("*") if path.is_file()] == []
+    else:
+        assert cell.layout(tmp_path).shapes
+
+
+# PATTERNS
+
+
+@pytest.mark.parametrize("counts, order", [
+    ((1, 3), [1, 0, 1, 1]), ((3, 1), [0, 0, 1, 0]), ((2, 2), [0, 1, 0, 1]),
+    ((1, 1, 2), [2, 0, 1, 2]),
+])
+def test_interleave_spreads_each_net(counts, order):
+    assert interleave(list(counts)) == order
+
+
+def test_qvco_tail_places_the_input_in_the_middle_row():
+    rows = CurrentMirror(**QVCO_TAIL).placement()
+    assert [len(row) for row in rows] == [41, 41, 39]
+    assert "IN" in rows[1] and abs(rows[1].index("IN") - 20) <= 1
+    assert Counter(net for row in rows for net in row) == {"IN": 1, "OUT1": 60, "OUT2": 60}
+    for row in rows:
+        assert all(first != second for first, second in zip(row, row[1:]) if "IN" not in
+                   (first, second))
+
+
+def test_interdigitated_rows_snake():
+    rows = CurrentMirror(**small(ratios=(3, 4), per_row=4)).placement()
+    assert rows == [["OUT2", "OUT1", "IN", "OUT2"], ["OUT2", "OUT1", "OUT2", "OUT1"]]
+
+
+@pytest.mark.parametrize("ratios, per_row", [((2, 4), 7), ((2, 4, 2), 3), ((4,), 5), ((2,), 1)])
+def test_common_centroid_is_point_symmetric(ratios, per_row):
+    cell = CurrentMirror(**small(ratios=ratios, pattern="common_centroid", per_row=per_row))
+    rows = cell.placement()
+    turned = [row[::-1] for row in rows[::-1]]
+    assert rows == turned
+    middle = rows[len(rows) // 2][per_row // 2]
+    assert middle == "IN"
+
+
+def test_common_centroid_order():
+    cell = CurrentMirror(**small(ratios=(2, 4, 2), pattern="common_centroid", per_row=3))
+    assert cell.placement() == [["OUT2", "OUT1", "OUT3"], ["OUT2", "IN", "OUT2"],
+                                ["OUT3", "OUT1", "OUT2"]]
+
+
+# VIEWS
+
+
+def test_qvco_tail_schematic():
+    cell = CurrentMirror(**QVCO_TAIL)
+    devices = cell.schematic().devices
+    assert len(devices) == 121
+    assert Counter(device.nets["D"] for device in devices) == {"IN": 1, "OUT1": 60, "OUT2": 60}
+    assert all(device.nets["G"] == "IN" and device.nets["S"] == "S" and device.nets["B"] == "B"
+               for device in devices)
+    assert {device.symbol for device in devices} == {"sg13_lv_nmos"}
+    assert {(device.properties["w"], device.properties["l"], device.properties["ng"],
+             device.properties["m"]) for device in devices} == {("80u", "1u", 8, 1)}
+    text = cell.schematic().text()
+    assert text.count("sg13g2_pr/sg13_lv_nmos.sym") == 121
+    assert "m=1 " in text and "m=60" not in text
+
+
+def test_ldo_load_schematic():
+    devices = CurrentMirror(**LDO_LOAD).schematic().devices
+    assert [(device.name, device.nets["D"]) for device in devices] == [("MOUT1_1", "OUT1"),
+                                                                       ("MIN", "IN")]
+    assert {device.symbol for device in devices} == {"sg13_hv_pmos"}
+
+
+def test_ports():
+    ports = [port.name for port in CurrentMirror(**small(ratios=(1, 2, 3))).ports()]
+    assert ports == ["IN", "OUT1", "OUT2", "OUT3", "S", "B"]
+
+
+@pytest.mark.parametrize("cell", MIRRORS, ids=lambda cell: cell.name)
+def test_committed_views_equal_the_generated_ones(cell):
+    assert (XSCHEM / f"{cell.name}.sym").read_text() == cell.symbol()
+    assert (XSCHEM / f"{cell.name}.sch").read_text() == cell.schematic().text()
+
+
+def test_views_say_they_are_generated():
+    cell = CurrentMirror(**LDO_LOAD)
+    assert "generated by fuslc" in cell.symbol().splitlines()[1]
+    assert "ratios=(1,)" in cell.schematic().text().splitlines()[1]
+
+
+def test_sign_off_holds_both_block_mirrors():
+    names = [cell.name for cell in MIRRORS]
+    assert CurrentMirror(**QVCO_TAIL).name in names
+    assert CurrentMirror(**LDO_LOAD).name in names
+    assert {cell.device for cell in MIRRORS} == set(L_MIN)
