@@ -56,7 +56,8 @@ def test_each_device_refuses_just_below_its_length(device):
 
 
 @pytest.mark.parametrize("values, says", [
-    (small(w=0.29), "outside"), (small(w=10.01), "outside"), (small(l=10.01), "outside"),
+    (small(w=0.14), "outside"), (small(device="sg13_hv_nmos", l=0.45, w=0.29), "outside"),
+    (small(w=0.29), "Cnt.a"), (small(w=10.01), "outside"), (small(l=10.01), "outside"),
     (small(w=0.305), "0.01 um grid"), (small(l=0.135), "0.01 um grid"),
     (small(fingers=0), "outside"), (small(fingers=3), "odd"), (small(fingers=17), "outside"),
     (small(fingers=18), "outside"), (small(ratios=()), "outputs"),
@@ -86,7 +87,7 @@ def test_accepts_the_edges(values):
 
 # Each case lies just past the edge of a range narrowed for the layout.
 NARROWED = [
-    pytest.param(small(w=0.29), "outside", id="w_0p29"),
+    pytest.param(small(w=0.29), "Cnt.a", id="w_0p29"),
     pytest.param(small(w=0.305), "grid", id="w_0p305"),
     pytest.param(small(fingers=3), "odd", id="fingers_3"),
     pytest.param(dict(QVCO_TAIL, per_row=40), "LU.b", id="qvco_tail_four_rows"),

@@ -13,7 +13,8 @@ from .guard_ring import BOX_UM, ring_around
 @dataclass(frozen=True)
 class MosKind:
     token: str              # in the cell name
-    l_min: float            # model range
+    w_min: float            # model range
+    l_min: float
     ring: str               # guard ring kind
     latchup_rule: str
     side: float             # generated row beyond its diffusion, left and right
@@ -21,17 +22,19 @@ class MosKind:
     margin: float           # generated row height beyond w
 
 
-# The row margins are those of the generated rows; layout() checks them on the drawn row.
+# Row margins as the generator draws them, so that a parameter set can be refused before any
+# row is drawn. The drawn rows are checked again.
 DEVICES = {
-    "sg13_lv_nmos": MosKind("lvn", 0.13, "substrate", "LU.b", 0.0, 0.18, 0.55),
-    "sg13_hv_nmos": MosKind("hvn", 0.45, "substrate", "LU.b", 0.27, 0.28, 0.65),
-    "sg13_lv_pmos": MosKind("lvp", 0.13, "nwell", "LU.a", 0.31, 0.31, 0.68),
-    "sg13_hv_pmos": MosKind("hvp", 0.40, "nwell", "LU.a", 0.62, 0.62, 1.24),
+    "sg13_lv_nmos": MosKind("lvn", 0.15, 0.13, "substrate", "LU.b", 0.0, 0.18, 0.55),
+    "sg13_hv_nmos": MosKind("hvn", 0.30, 0.45, "substrate", "LU.b", 0.27, 0.28, 0.65),
+    "sg13_lv_pmos": MosKind("lvp", 0.15, 0.13, "nwell", "LU.a", 0.31, 0.31, 0.68),
+    "sg13_hv_pmos": MosKind("hvp", 0.30, 0.40, "nwell", "LU.a", 0.62, 0.62, 1.24),
 }
 PATTERNS = {"interdigitated": "id", "common_centroid": "cc"}
 
 # PARAMETER RANGES
-W_UM = (0.30, 10.0)       # Cnt.a plus two Cnt.c, up to the model's width
+W_MIN_UM = 0.30           # Cnt.a plus two Cnt.c, so no dogbone diffusion
+W_MAX_UM = 10.0           # model range, as for l
 L_MAX_UM = 10.0
 FINGERS = (2, 16)         # per unit, even so that every unit has its own drain columns
 OUTPUTS = (1, 4)
@@ -86,7 +89,7 @@ class RowShape:
 class Plan:
     box: Rect               # ring inner edge
     origins: tuple          # generator origin of each row
-    tracks: tuple           # per row: ((net, Rect), ...), nearest the row first
+    tracks: tuple           # per row: ((net, bottom, top), ...), nearest the row first
     buses: dict             # net to Metal3 bus
     diffusion: Rect         # span of every row's diffusion
 
@@ -129,7 +132,11 @@ class CurrentMirror(Cell):
         if self.pattern not in PATTERNS:
             raise ParameterError(f"pattern {self.pattern!r} is not one of {sorted(PATTERNS)}")
         self.settle_numbers()
-        require_range("finger width w (um)", self.w, W_UM)
+        require_range("finger width w (um)", self.w, (self.kind.w_min, W_MAX_UM))
+        if self.w < W_MIN_UM:
+            raise ParameterError(f"finger width w = {self.w} um is under {W_MIN_UM:g} um, the "
+                                 f"source-drain contact with its diffusion enclosure "
+                                 f"(Cnt.a, Cnt.c)")
         require_range("finger length l (um)", self.l, (self.kind.l_min, L_MAX_UM))
         centred = ", because the generator draws each finger about its centre"
         require_grid("w", self.w, CENTRED_GRID_UM, centred)
@@ -279,7 +286,7 @@ class CurrentMirror(Cell):
             row_tracks = []
             for index, net in enumerate(nets):
                 upper = top - index * (TRACK_WIDTH_UM + TRACK_SPACE_UM)
-                row_tracks.append((net, Rect(0, upper - TRACK_WIDTH_UM, 0, upper)))
+                row_tracks.append((net, upper - TRACK_WIDTH_UM, upper))
             origin_y = top + TRACK_GAP_UM - shape.bbox.y1
             origins.append((activ_x - shape.activ.x1, origin_y))
             tracks.append(tuple(row_tracks))
@@ -342,10 +349,10 @@ class CurrentMirror(Cell):
             columns = [column.moved(x, y) for column in geometry.columns]
             owners = ["S" if number % 2 == 0 else row[number // self.fingers]
                       for number in range(len(columns))]
-            for net, track in tracks:
+            for net, bottom, top in tracks:
                 own = [column for column, owner in zip(columns, owners) if owner == net]
                 bus = plan.buses[net]
-                line = Rect(own[0].x1, track.y1, bus.x2, track.y2)
+                line = Rect(own[0].x1, bottom, bus.x2, top)
                 script.paint("metal2", line)
                 for column in own:
                     script.paint("metal1", Rect(column.x1, line.y1, column.x2,
