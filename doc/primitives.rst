@@ -355,3 +355,344 @@ are both 23 % below the schematic.
 The tank study must therefore take the varactor from the extracted form, not from the schematic.
 The compare within 5 % stays open until our own extraction exists, and is listed under
 ``scope:primitive:inductor`` in signoff/pending.
+
+Current mirror
+--------------
+
+The mirror is one diode-connected input unit and one or more outputs, each a whole number of
+units of the same size. A unit is ``fingers`` gates of width w and length l on one diffusion. Its
+drains are the odd columns inside it and its sources are the even columns, which it shares with
+its neighbours, so a row of units is a single device from Magic's generator with nf equal to the
+fingers in the row. The generator is called with the same options as for the varactor: sources
+and drains stay on Metal1 columns and the gates of the row are joined by a Metal2 strap along its
+top. Every gate in the cell is on IN.
+
+- Each row has a Metal2 track below it for every net in the row, S nearest the row, 0.3 um wide
+  at a 0.55 um pitch. Each Metal1 column runs down to its own net's track and meets it with a
+  single Via1.
+- The tracks run right to Metal3 buses, one a net (S, IN, then OUT1 to OUTN), 0.6 um wide and
+  0.4 um apart. The gate strap of every row runs right on Metal2 to the IN bus, which closes the
+  diode connection.
+- The dummies are poly stripes at the gate pitch beyond each end of each row's diffusion, 0.07 um
+  from it (Gat.d). They span the gates' height and are lengthened downwards to 0.1 um2 where a
+  short l would leave them under Gat.e. They lie on field oxide and add no device.
+- The library's guard ring, placed as the instance ``ring``, lies 0.6 um outside everything. It is
+  the substrate kind for nMOS and the n-well kind for pMOS, and its net is the B port.
+- The schematic writes one instance for each unit, with w equal to fingers times the finger width,
+  ng equal to fingers and m = 1. LVS merges the parallel fingers that Magic extracts.
+
+Units are placed on a grid of ``per_row`` units a row, filled from the bottom.
+
+- interdigitated: the input unit takes the middle place of the array (middle row, middle column).
+  The outputs fill the other places in an order that places each output whenever it lags its share
+  of the units placed so far the most, row by row, every other row right to left.
+- common_centroid: half of each output's units in that order, then the input unit, then the same
+  half reversed. The array is then point symmetric about the input unit at its centre. It needs
+  full rows and an even ratio on every output.
+
+A 1:1 mirror has a single unit on each side, so it can only be interdigitated, as two units side
+by side.
+
+.. list-table:: Parameters
+   :header-rows: 1
+
+   * - field
+     - meaning
+     - accepted range
+   * - ``device``
+     - the kit device
+     - sg13_lv_nmos, sg13_hv_nmos, sg13_lv_pmos, sg13_hv_pmos
+   * - ``w``
+     - finger width, um
+     - 0.3 to 10 on the 10 nm grid
+   * - ``l``
+     - finger length, um
+     - from 0.13 (lv), 0.45 (hv nMOS) or 0.40 (hv pMOS) to 10, on the 10 nm grid
+   * - ``fingers``
+     - fingers of each unit
+     - even, 2 to 16
+   * - ``ratios``
+     - units of each output, one whole number an output
+     - 1 to 4 outputs, each 1 to 64
+   * - ``pattern``
+     - unit placement
+     - interdigitated, or common_centroid with even ratios and full rows
+   * - ``dummies``
+     - dummy poly stripes at each end of each row
+     - 0 to 4
+   * - ``per_row``
+     - units in a full row
+     - 1 to 64, and no more than the units
+
+The lengths and the upper widths are the model ranges of the kit's ngspice corner files. The other
+edges come from the layout or are the largest values that a sign-off cell holds.
+
+- A finger narrower than 0.3 um cannot hold a source and drain contact with its diffusion
+  enclosure (Cnt.a and Cnt.c). This narrows the lv devices, whose model starts at 0.15 um.
+- The generator draws each finger about its centre, so w and l must lie on the 10 nm grid, as for
+  the varactor.
+- An odd number of fingers would leave a unit's last drain column shared with its neighbour.
+- Every point of diffusion must lie within 20 um of the ring: LU.b for the nMOS diffusion to the
+  substrate ties, LU.a for the pMOS diffusion to the n-well ties. The cell works out the whole
+  plan from its parameters and the generator's margins before it draws anything, and checks it
+  again with the generated rows. A reach of exactly 20 um is accepted. The kit's deck does not
+  catch a long row (signoff/pending, scope:drc:latchup_reach), and it does not run LU.a.
+- The ring's box is at most 500 um a side, the guard ring's own range.
+- The upper limits of fingers, outputs, ratio, dummies and per_row are not rules of the kit. They
+  are the largest values held by the sign-off cells below.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - port
+     - function
+   * - IN
+     - input: every gate and the input unit's drain (Metal3 bus)
+   * - OUT1 to OUTN
+     - drains of each output's units (Metal3 buses)
+   * - S
+     - sources (Metal3 bus)
+   * - B
+     - guard ring: substrate for nMOS, n-well for pMOS (Metal1)
+
+Every cell below passed DRC, LVS and extraction in ``signoff run signoff/primitives.toml`` at
+commit 0a77577, which gave the areas. tests/test_current_mirror.py holds a case just past each
+edge, which must raise ``ParameterError`` before any file is written.
+
+.. list-table:: Sign-off cells of the mirror
+   :header-rows: 1
+
+   * - cell
+     - area (um2)
+     - holds
+   * - ``mirror_lvn_w10_l1_f8_r60x60_id_d1_p41``
+     - 18744
+     - the QVCO's tail mirror; three rows in a 460 um by 39.3 um box, whose middle is 19.65 um
+       from the ring (LU.b; 40 units a row gives four rows and 25.7 um)
+   * - ``mirror_hvp_w5_l2_f4_r1_id_d1_p2``
+     - 320.4
+     - the LDO error amplifier's load
+   * - ``mirror_lvn_w03_l013_f2_r1_id_d0_p1``
+     - 47.7
+     - smallest lv nMOS: w, l, fingers, ratio, outputs, dummies and per_row
+   * - ``mirror_lvn_w10_l10_f2_r1x1x1x1_id_d4_p5``
+     - 3200
+     - largest lv nMOS: w, l, four outputs, four dummies
+   * - ``mirror_hvn_w03_l045_f2_r1_id_d0_p1``
+     - 57.5
+     - smallest hv nMOS
+   * - ``mirror_hvn_w10_l10_f16_r2_cc_d4_p1``
+     - 9837.6
+     - largest hv nMOS: w, l, 16 fingers, common centroid, four dummies
+   * - ``mirror_lvp_w03_l013_f2_r1_id_d0_p1``
+     - 60.3
+     - smallest lv pMOS
+   * - ``mirror_lvp_w10_l013_f2_r64_id_d4_p64``
+     - 2066.4
+     - largest lv pMOS: w, ratio 64, 64 units a row, four dummies
+   * - ``mirror_hvp_w03_l04_f2_r1_id_d0_p1``
+     - 79.3
+     - smallest hv pMOS
+   * - ``mirror_hvp_w10_l10_f2_r2x2x2x2_cc_d4_p9``
+     - 4877.9
+     - largest hv pMOS: w, l, four outputs in a common centroid, four dummies
+   * - ``mirror_lvn_w10_l8p47_f2_r7_id_d0_p2``
+     - 2108.4
+     - the LU.b edge across the rows, 20.00 um (l = 8.48 um gives 20.02 um)
+   * - ``mirror_hvp_w10_l8p16_f2_r7_id_d0_p2``
+     - 2262.5
+     - the LU.a edge across the rows, 20.00 um (l = 8.17 um gives 20.02 um)
+
+The largest cells are kept moderate for CI time, so no cell holds every upper edge at once. The
+twelve mirror cells add about 10 s to the sign-off run and about 30 s to the build of the cells
+with two jobs (``signoff run`` 18.4 s against 9.0 s for a scratch copy of the configuration
+without them, 1.5 CPU minutes in all). The QVCO's tail mirror is the largest, with 968 fingers.
+
+Sizing for the blocks
+~~~~~~~~~~~~~~~~~~~~~
+
+The QVCO's tail mirror takes the IBIAS pin's 100 uA into one unit, and its two outputs of 60
+units each carry the 6 mA tail of each core. Each unit is 8 fingers of 10 um by 1 um
+(W/L = 80/1).
+
+- Headroom. The tail node sits near 0.25 V, so the tail must have a VDSAT of 0.15 V or less at ss
+  and -40 C. The model's saturation voltage (PSP vdss) of an output unit there is 0.108 V.
+- Accuracy. The outputs sit at 0.25 V while the diode sits at its VGS, so each output carries
+  less current by its output conductance times the difference. At 1 um, gds/Id is about 0.7 /V.
+  The error is small where the diode's VGS is near 0.25 V (0.275 V to 0.288 V at tt, slow_hot
+  and fast_cold) and large at slow_cold, where the VGS is 0.363 V.
+- Area. A wider or longer unit lowers the slow_cold error only slowly, and the array must fit
+  the guard ring: one side within 40 um for LU.b and the other within 500 um. Units of 80/1 fill
+  460 um by 39.3 um. The same W with l = 1.5 um or 2 um does not fit.
+
+A scratch ngspice sweep of one input and one output unit, with the kit's corner files, gave the
+figures below. The sweep ran outside the repository and no commit repeats it.
+
+.. list-table:: Error of one output unit at 0.25 V, scratch sweep
+   :header-rows: 1
+
+   * - unit W/L (um)
+     - tt (%)
+     - slow_hot (%)
+     - fast_cold (%)
+     - slow_cold (%)
+     - vdss at slow_cold (V)
+   * - 40/1
+     - -4.55
+     - -4.17
+     - -4.15
+     - -8.86
+     - 0.125
+   * - 80/1 (chosen)
+     - -2.65
+     - -1.62
+     - -2.37
+     - -8.40
+     - 0.108
+   * - 80/2
+     - -2.82
+     - -2.44
+     - -2.54
+     - -6.28
+     - 0.124
+   * - 160/1
+     - -0.17
+     - +1.72
+     - -0.17
+     - -7.52
+     - 0.098
+   * - 160/4
+     - -1.75
+     - -1.37
+     - -1.59
+     - -4.46
+     - 0.124
+   * - 640/4
+     - +2.07
+     - +3.74
+     - +1.79
+     - -2.53
+     - 0.098
+
+No size that fits the ring meets 3 % at slow_cold. A cascode needs headroom that the tail does
+not have, so the fix belongs to the QVCO's bias (a diode held at the tail's voltage) rather than
+to this primitive.
+
+The LDO's error amplifier is an npn13G2 pair whose tail takes the LDO's 20 uA IBIAS, so each side
+of its hv pMOS load carries 10 uA at balance. Each unit is 4 fingers of 5 um by 2 um
+(W/L = 20/2). Its VSG is 0.91 V at tt and 1.00 V at slow_cold, well within the 3.3 V input, and
+its vdss is 0.21 V at tt. The two units sit side by side with one dummy stripe at each end.
+
+Bench
+~~~~~
+
+benches/mirror.sp runs both block mirrors. The QVCO's tail mirror takes 100 uA into IN from an
+ideal source hung from VCC at {vdd}, as in the QVCO's testbench, and both outputs are held at
+0.25 V. The LDO's load has its sources and n-well at 3.3 V at every corner, 10 uA is drawn from
+IN, and OUT1 is held at IN's voltage by a unity-gain source, as at the amplifier's balance. The
+bench prints ``ratio_error_pct`` = 100 (Iout / (N Iin) - 1) once for each of the three outputs,
+and the currents, the tail's VGS and the load's VSG under their own names.
+
+Results
+~~~~~~~
+
+Extracted, from ``signoff run signoff/primitives.toml`` and ``signoff sim
+signoff/primitives.toml mirror --samples 12`` at commit 0a77577. The schematic gave the same
+figures within 0.001 % (``--schematic``, same commit). The accuracy row is missed at slow_cold
+and stays in signoff/pending with its figure.
+
+.. list-table:: Block mirrors, extracted
+   :header-rows: 1
+
+   * - corner
+     - tail IOUT1, IOUT2 (mA)
+     - tail VGS (V)
+     - tail error (%)
+     - load IOUT (uA)
+     - load VSG (V)
+     - load error (%)
+   * - tt
+     - 5.841
+     - 0.2875
+     - -2.650
+     - 10.000
+     - 0.9055
+     - 0.000
+   * - slow_hot
+     - 5.903
+     - 0.2755
+     - -1.620
+     - 10.000
+     - 0.8826
+     - 0.000
+   * - fast_cold
+     - 5.858
+     - 0.2804
+     - -2.374
+     - 10.000
+     - 0.8888
+     - 0.000
+   * - slow_cold
+     - 5.496
+     - 0.3632
+     - -8.400
+     - 10.000
+     - 1.0018
+     - 0.000
+
+Over 12 mismatch samples at tt the tail's errors spread from -3.52 % to -2.04 % (sigma 0.50 %)
+on OUT1 and from -3.49 % to -2.12 % (sigma 0.49 %) on OUT2, and the load's from -0.31 % to
++2.18 % (sigma 0.75 %). Seven of the 36 values lie outside 3 %, all on the tail, so the stretch
+row mirror_matching is missed. The tail's spread comes mostly from its single input unit. On the
+schematic the spread was -3.32 % to -2.09 % on the tail and -1.08 % to +0.89 % on the load.
+
+Hand calculation
+~~~~~~~~~~~~~~~~
+
+The tail's error is predicted from the operating point as
+(0.25 V - VGS) (gds_in + gds_out) / 2 / Id, with gds of the input unit at its VGS and of an
+output unit at 0.25 V. tests/test_mirror_hand.py runs one input and one output unit with the
+kit's models, and holds the simulated error to that prediction within 10 % at tt and at
+slow_cold, and to a negative sign. The figures below are its operating points at commit
+0a77577, against the bench's extracted figure.
+
+.. list-table:: Tail error by hand and from the bench
+   :header-rows: 1
+
+   * - corner
+     - VGS (V)
+     - gds in, out (uS)
+     - by hand (%)
+     - bench, extracted (%)
+   * - tt
+     - 0.2875
+     - 69.7, 71.4
+     - -2.649
+     - -2.650
+   * - slow_cold
+     - 0.3632
+     - 71.7, 76.5
+     - -8.392
+     - -8.400
+
+Wire resistance
+~~~~~~~~~~~~~~~
+
+The sign-off extracts capacitance only (parasitics = "c"), so the figures above leave out the
+resistance of the tracks, and the tail's are much too good. In a scratch copy of the
+configuration that gave the two bench cells parasitics = "rc", ``signoff sim ... mirror`` at
+commit 0a77577 gave a tail error of -16.0 % and -14.5 % at tt, -25.2 % and -24.0 % at slow_hot,
+-7.8 % and -6.0 % at fast_cold and -10.5 % and -8.7 % at slow_cold on OUT1 and OUT2, with the
+diode's VGS raised to 0.454 V at tt. The load stayed within 0.04 %.
+
+- Each row of the tail carries about 4 mA of source current along 450 um of 0.3 um Metal2, which
+  lifts the sources far from the S bus by up to about 0.3 V. Near 0.25 V, 1 mV of source
+  difference moves a unit's current by about 2 %.
+- The output tracks drop up to about 0.15 V at the far end of a row, so those units leave
+  saturation.
+- The tracks and buses are not sized for electromigration either. The tail's buses carry 6 mA on
+  0.6 um of Metal3.
+
+The tail therefore needs its own routing before the QVCO uses it: sources on a thick top-metal
+plane fed near the input unit, drains on wide straps over the rows, or source degeneration. The
+mirror cell does not do this yet.
