@@ -363,9 +363,9 @@ The mirror is one diode-connected input unit and one or more outputs, each a who
 units of the same size. A unit is ``fingers`` gates of width w and length l on one diffusion. Its
 drains are the odd columns inside it and its sources are the even columns, which it shares with
 its neighbours, so a row of units is a single device from Magic's generator with nf equal to the
-fingers in the row. The generator is called with the same options as for the varactor: sources
-and drains stay on Metal1 columns and the gates of the row are joined by a Metal2 strap along its
-top. Every gate in the cell is on IN.
+fingers in the row. The generator is called with the same options as for the varactor, so
+sources and drains stay on Metal1 columns and the gates of the row are joined by a Metal2 strap
+along its top. Every gate in the cell is on IN.
 
 - Each row has a Metal2 track below it for every net in the row, S nearest the row, 0.3 um wide
   at a 0.55 um pitch. Each Metal1 column runs down to its own net's track and meets it with a
@@ -432,10 +432,10 @@ edges come from the layout or are the largest values that a sign-off cell holds.
 - The generator draws each finger about its centre, so w and l must lie on the 10 nm grid, as for
   the varactor.
 - An odd number of fingers would leave a unit's last drain column shared with its neighbour.
-- Every point of diffusion must lie within 20 um of the ring: LU.b for the nMOS diffusion to the
-  substrate ties, LU.a for the pMOS diffusion to the n-well ties. The cell works out the whole
-  plan from its parameters and the generator's margins before it draws anything, and checks it
-  again with the generated rows. A reach of exactly 20 um is accepted. The kit's deck does not
+- Every point of diffusion must lie within 20 um of the ring, which is LU.b for the nMOS
+  diffusion and the substrate ties and LU.a for the pMOS diffusion and the n-well ties. The cell
+  works out the whole plan from its parameters and the generator's margins before it draws
+  anything, and checks it again with the generated rows. A reach of exactly 20 um is accepted. The kit's deck does not
   catch a long row (signoff/pending, scope:drc:latchup_reach), and it does not run LU.a.
 - The ring's box is at most 500 um a side, the guard ring's own range.
 - The upper limits of fingers, outputs, ratio, dummies and per_row are not rules of the kit. They
@@ -522,8 +522,8 @@ units each carry the 6 mA tail of each core. Each unit is 8 fingers of 10 um by 
   The error is small where the diode's VGS is near 0.25 V (0.275 V to 0.288 V at tt, slow_hot
   and fast_cold) and large at slow_cold, where the VGS is 0.363 V.
 - Area. A wider or longer unit lowers the slow_cold error only slowly, and the array must fit
-  the guard ring: one side within 40 um for LU.b and the other within 500 um. Units of 80/1 fill
-  460 um by 39.3 um. The same W with l = 1.5 um or 2 um does not fit.
+  the guard ring, with one side within 40 um for LU.b and the other within 500 um. Units of 80/1
+  fill 460 um by 39.3 um. The same W with l = 1.5 um or 2 um does not fit.
 
 A scratch ngspice sweep of one input and one output unit, with the kit's corner files, gave the
 figures below. The sweep ran outside the repository and no commit repeats it.
