@@ -5,7 +5,7 @@
 * The IBIAS source hangs from VCC as in the QVCO's testbench. Being ideal, it makes the figures
 * independent of the supply, and the LDO's input stays at 3.3 V at every corner.
 
-Xtail tin tout1 tout2 0 0 mirror_lvn_w10_l1_f8_r60x60_id_d1_p41
+Xtail tin tout1 tout2 0 0 mirror_lvn_w10_l1_f8_r60x60_id_d1_p41_s
 Vcc vcc 0 dc {vdd}
 Ibias vcc tbias dc 100u
 Vtin tbias tin dc 0

@@ -27,7 +27,8 @@ PRIMITIVES = (
     VaractorArray(w=5.8, l=0.5, fingers=10, dummies=1, per_row=5),
     VaractorArray(w=9.7, l=1.0, fingers=1, dummies=1, per_row=1),
 
-    CurrentMirror("sg13_lv_nmos", w=10.0, l=1.0, fingers=8, ratios=(60, 60), per_row=41),
+    CurrentMirror("sg13_lv_nmos", w=10.0, l=1.0, fingers=8, ratios=(60, 60), per_row=41,
+                  straps=True),
     CurrentMirror("sg13_hv_pmos", w=5.0, l=2.0, fingers=4, ratios=(1,), per_row=2),
     CurrentMirror("sg13_lv_nmos", w=0.3, l=0.13, fingers=2, ratios=(1,), dummies=0),
     CurrentMirror("sg13_lv_nmos", w=10.0, l=10.0, fingers=2, ratios=(1, 1, 1, 1), dummies=4,
@@ -43,6 +44,13 @@ PRIMITIVES = (
                   pattern="common_centroid", dummies=4, per_row=9),
     CurrentMirror("sg13_lv_nmos", w=10.0, l=8.47, fingers=2, ratios=(7,), dummies=0, per_row=2),
     CurrentMirror("sg13_hv_pmos", w=10.0, l=8.16, fingers=2, ratios=(7,), dummies=0, per_row=2),
+    CurrentMirror("sg13_lv_nmos", w=10.0, l=1.0, fingers=8, ratios=(60, 60), per_row=41),
+    CurrentMirror("sg13_lv_pmos", w=2.24, l=0.13, fingers=2, ratios=(1,), dummies=0,
+                  straps=True),
+    CurrentMirror("sg13_hv_pmos", w=6.32, l=0.4, fingers=2, ratios=(1, 1, 1, 1), per_row=5,
+                  straps=True),
+    CurrentMirror("sg13_hv_nmos", w=10.0, l=0.45, fingers=16, ratios=(2, 2),
+                  pattern="common_centroid", per_row=5, straps=True),
 )
 
 

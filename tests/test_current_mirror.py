@@ -5,13 +5,14 @@ import pytest
 
 from fuslc import CurrentMirror, ParameterError, ToolError
 from fuslc.cells import current_mirror
-from fuslc.cells.current_mirror import interleave
+from fuslc.cells.current_mirror import bands, interleave
 from fuslc.kitcells import MosRowGeometry
 from fuslc.layout import Rect
 from fuslc.library import PRIMITIVES
 
 XSCHEM = Path(__file__).parents[1] / "xschem"
-QVCO_TAIL = dict(device="sg13_lv_nmos", w=10.0, l=1.0, fingers=8, ratios=(60, 60), per_row=41)
+TRACK_TAIL = dict(device="sg13_lv_nmos", w=10.0, l=1.0, fingers=8, ratios=(60, 60), per_row=41)
+QVCO_TAIL = dict(TRACK_TAIL, straps=True)
 LDO_LOAD = dict(device="sg13_hv_pmos", w=5.0, l=2.0, fingers=4, ratios=(1,), per_row=2)
 L_MIN = {"sg13_lv_nmos": 0.13, "sg13_hv_nmos": 0.45, "sg13_lv_pmos": 0.13, "sg13_hv_pmos": 0.4}
 MIRRORS = [cell for cell in PRIMITIVES if isinstance(cell, CurrentMirror)]
@@ -27,7 +28,8 @@ def small(**values):
 
 
 def test_block_mirror_names():
-    assert CurrentMirror(**QVCO_TAIL).name == "mirror_lvn_w10_l1_f8_r60x60_id_d1_p41"
+    assert CurrentMirror(**QVCO_TAIL).name == "mirror_lvn_w10_l1_f8_r60x60_id_d1_p41_s"
+    assert CurrentMirror(**TRACK_TAIL).name == "mirror_lvn_w10_l1_f8_r60x60_id_d1_p41"
     assert CurrentMirror(**LDO_LOAD).name == "mirror_hvp_w5_l2_f4_r1_id_d1_p2"
 
 
@@ -36,9 +38,13 @@ def test_block_mirror_names():
     {"ratios": (1, 1)}, {"dummies": 1}, {"per_row": 2}, {"ratios": (2,), "per_row": 3},
 ])
 def test_every_drawing_parameter_changes_the_name(change):
-    first = CurrentMirror(**small(ratios=(1, 1)) if "ratios" not in change else small())
+    first = CurrentMirror(**(small(ratios=(1, 1)) if "ratios" not in change else small()))
     second = CurrentMirror(**{**small(), **change})
     assert first.name != second.name
+
+
+def test_straps_change_the_name():
+    assert CurrentMirror(**small(w=3.0)).name != CurrentMirror(**small(w=3.0, straps=True)).name
 
 
 def test_ratios_as_a_list_give_the_same_cell():
@@ -70,6 +76,7 @@ def test_each_device_refuses_just_below_its_length(device):
     (small(device="sg13_lv_nfet"), "device"), (small(pattern="random"), "pattern"),
     (small(ratios=(2, 3), pattern="common_centroid", per_row=3), "OUT2"),
     (small(ratios=(2, 2), pattern="common_centroid", per_row=2), "full rows"),
+    (small(straps=1), "True or False"), (small(straps="yes"), "True or False"),
 ])
 def test_refuses(values, says):
     with pytest.raises(ParameterError, match=says):
@@ -90,12 +97,17 @@ NARROWED = [
     pytest.param(small(w=0.29), "Cnt.a", id="w_0p29"),
     pytest.param(small(w=0.305), "grid", id="w_0p305"),
     pytest.param(small(fingers=3), "odd", id="fingers_3"),
-    pytest.param(dict(QVCO_TAIL, per_row=40), "LU.b", id="qvco_tail_four_rows"),
+    pytest.param(dict(TRACK_TAIL, per_row=40), "LU.b", id="qvco_tail_four_rows"),
     pytest.param(dict(device="sg13_lv_nmos", w=10.0, l=8.48, fingers=2, ratios=(7,), dummies=0,
                       per_row=2), "LU.b", id="mirror_lvn_w10_l8p48_f2_r7_id_d0_p2"),
     pytest.param(dict(device="sg13_hv_pmos", w=10.0, l=8.17, fingers=2, ratios=(7,), dummies=0,
                       per_row=2), "LU.a", id="mirror_hvp_w10_l8p17_f2_r7_id_d0_p2"),
-    pytest.param(dict(QVCO_TAIL, per_row=45), "box width", id="qvco_tail_rows_of_45"),
+    pytest.param(dict(TRACK_TAIL, per_row=45), "box width", id="qvco_tail_rows_of_45"),
+    pytest.param(dict(device="sg13_lv_pmos", w=2.23, l=0.13, fingers=2, ratios=(1,), dummies=0,
+                      straps=True), "straps", id="mirror_lvp_w2p23_l013_f2_r1_id_d0_p1_s"),
+    pytest.param(dict(device="sg13_hv_pmos", w=6.31, l=0.4, fingers=2, ratios=(1, 1, 1, 1),
+                      per_row=5, straps=True), "6 straps",
+                 id="mirror_hvp_w6p31_l04_f2_r1x1x1x1_id_d1_p5_s"),
     pytest.param(small(ratios=(2, 3), pattern="common_centroid", per_row=3), "odd",
                  id="common_centroid_odd_ratio"),
 ]
@@ -128,7 +140,9 @@ def test_garbled_numbers_are_refused(values, says):
 @pytest.mark.parametrize("values, reach", [
     # Three rows: 0.6 + 0.3 + 0.55 + 10 um tall each (S, OUT1 and OUT2 or IN tracks), 0.4 um
     # between rows and 0.6 um to the ring; one row carries a fourth track.
-    (QVCO_TAIL, (0.6 * 2 + 3 * (0.3 + 10.55) + 2 * 0.4 + 3 * 1.4 + 0.55) / 2),
+    (TRACK_TAIL, (0.6 * 2 + 3 * (0.3 + 10.55) + 2 * 0.4 + 3 * 1.4 + 0.55) / 2),
+    # With straps there are no tracks, 1 um between rows and room above the last gate pad.
+    (QVCO_TAIL, (0.6 * 2 + 3 * 10.55 + 2 * 1.0 + 0.2 + 0.42) / 2),
     # Two units of 2 x 8.85 um a row, 0.6 + 17.7 + 0.3 + 0.5 + 0.6 + 3 x 1.0 - 0.4 um wide
     (dict(device="sg13_lv_nmos", w=10.0, l=8.47, fingers=2, ratios=(7,), dummies=0, per_row=2),
      (0.6 + 4 * 8.85 + 0.3 + 0.5 + 3 * 1.0 - 0.4 + 0.6) / 2),
@@ -175,6 +189,37 @@ def test_drawn_rows_are_held_to_latchup_reach(monkeypatch, extra, fails, tmp_pat
         assert [path for path in tmp_path.rglob("*") if path.is_file()] == []
     else:
         assert cell.layout(tmp_path).shapes
+
+
+# STRAPS
+
+
+def test_straps_share_the_row_by_current():
+    placed = bands(["S", "OUT1", "OUT2"], {"S": 4, "OUT1": 2, "OUT2": 2}, 0.0, 5.0)
+    assert placed == (("S", 0.0, 2.1), ("OUT1", 2.5, 3.55), ("OUT2", 3.95, 5.0))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_a_small_share_gets_the_narrowest_strap(order):
+    nets = ["S", "IN", "OUT1"][::order]
+    placed = {net: top - bottom for net, bottom, top in
+              bands(nets, {"S": 41, "IN": 1, "OUT1": 40}, 0.0, 10.0)}
+    assert placed["IN"] == pytest.approx(0.62)
+    assert placed["S"] == pytest.approx(8.58 * 41 / 81, abs=0.005)
+    assert placed["OUT1"] == pytest.approx(8.58 * 40 / 81, abs=0.005)
+
+
+def test_straps_that_just_fit_are_accepted():
+    placed = bands(["S", "IN"], {"S": 2, "IN": 1}, 0.0, 1.64)
+    assert placed == (("S", 0.0, 0.62), ("IN", 1.02, 1.64))
+    with pytest.raises(ParameterError, match="2 straps"):
+        bands(["S", "IN"], {"S": 2, "IN": 1}, 0.0, 1.635)
+
+
+def test_tail_straps_are_wider_for_more_current():
+    plan = CurrentMirror(**QVCO_TAIL).plan(CurrentMirror(**QVCO_TAIL).estimated_row)
+    widths = {net: top - bottom for net, bottom, top in plan.lines[0]}
+    assert widths["S"] > widths["OUT1"] >= widths["OUT2"] >= 0.62
 
 
 # PATTERNS

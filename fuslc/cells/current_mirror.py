@@ -1,7 +1,8 @@
+import math
 from dataclasses import dataclass
 from fractions import Fraction
 
-from ..kit import (CENTRED_GRID_UM, KIT, ParameterError, ToolError, require_grid, require_int,
+from ..kit import (CENTRED_GRID_UM, GRID_UM, KIT, ParameterError, ToolError, require_grid, require_int,
                    require_kit, require_range, um_token)
 from ..kitcells import make_mos_row, mos_row_tcl
 from ..layout import MagicScript, Rect
@@ -56,10 +57,24 @@ BUS_WIDTH_UM = 0.6        # Metal3, one a net
 BUS_SPACE_UM = 0.4
 BUS_GAP_UM = 0.5
 COLUMN_OVERLAP_UM = 0.1
+COLUMN_END_UM = 0.07      # generator's Metal1 column inside its diffusion
+GATE_STRAP_UM = 0.075     # generator's gate strap above its diffusion
 VIA_INSET_UM = 0.05       # endcap of a single via in a 0.3 um line
 STRAP_PAD_UM = 0.05       # the 0.29 um gate strap is too narrow for a Via2
 COLUMN_VIA_INSET_UM = 0.03
 LABEL_UM = 0.3
+
+# STRAPS
+STRAP_METALS = ("metal2", "metal3", "metal4", "metal5")
+STRAP_VIAS = ("via2", "via3", "via4")
+BAND_MIN_UM = 0.62        # one TopVia1 inside its Metal5 enclosure (TV1.a, TV1.c)
+BAND_GAP_UM = 0.4
+GATE_PAD_UM = 0.2         # gate strap pad at the IN bus, tall enough for one TopVia1
+STRAP_ROW_GAP_UM = 1.0
+POWER_BUS_WIDTH_UM = 3.0  # TopMetal1
+POWER_BUS_SPACE_UM = 1.64 # TM1.b
+TOP_VIA_INSET_UM = 0.32   # TV1.d less the via's own border
+TOP_VIA_ENCLOSURE_UM = 0.42
 LATCHUP_UM = 20.0
 ROUNDING_UM = 1e-6
 
@@ -83,13 +98,43 @@ class RowShape:
     bbox: Rect
     activ: Rect
     pitch: float
+    span: tuple             # lowest and highest y of the straps over the row
+
+
+def bands(nets, weights, low, high):
+    """Strap of each net between low and high, its width in proportion to its weight."""
+    room = high - low - (len(nets) - 1) * BAND_GAP_UM
+    if room < len(nets) * BAND_MIN_UM - ROUNDING_UM:
+        raise ParameterError(f"{high - low:.3f} um over a row cannot hold {len(nets)} straps of "
+                             f"{BAND_MIN_UM:g} um {BAND_GAP_UM:g} um apart; use a wider w or "
+                             f"tracks")
+    widths = dict.fromkeys(nets, 0.0)
+    free = list(nets)
+    while True:
+        share = room - sum(widths[net] for net in nets if net not in free)
+        total = sum(weights[net] for net in free)
+        narrow = [net for net in free if share * weights[net] / total < BAND_MIN_UM]
+        if not narrow:
+            for net in free:
+                widths[net] = share * weights[net] / total
+            break
+        for net in narrow:
+            widths[net] = BAND_MIN_UM
+            free.remove(net)
+    placed = []
+    y = low
+    for net in nets:
+        width = math.floor(widths[net] / GRID_UM + ROUNDING_UM) * GRID_UM
+        placed.append((net, round(y, 4), round(y + width, 4)))
+        y += width + BAND_GAP_UM
+    return tuple(placed)
 
 
 @dataclass(frozen=True)
 class Plan:
     box: Rect               # ring inner edge
     origins: tuple          # generator origin of each row
-    tracks: tuple           # per row: ((net, bottom, top), ...), nearest the row first
+    lines: tuple            # per row: ((net, bottom, top), ...), a track or a strap a net
     buses: dict             # net to Metal3 bus
     diffusion: Rect         # span of every row's diffusion
 
@@ -121,6 +166,7 @@ class CurrentMirror(Cell):
     pattern: str = "interdigitated"
     dummies: int = 1
     per_row: int = 1
+    straps: bool = False
     kit: str = KIT
 
     primitive = "current mirror"
@@ -154,6 +200,8 @@ class CurrentMirror(Cell):
             require_int(f"ratio of OUT{index}", ratio, *RATIO)
         require_int("dummies", self.dummies, *DUMMIES)
         require_int("units per row", self.per_row, *PER_ROW)
+        if not isinstance(self.straps, bool):
+            raise ParameterError(f"straps must be True or False, not {self.straps!r}")
         if self.per_row > self.units:
             raise ParameterError(f"units per row = {self.per_row} is more than the "
                                  f"{self.units} units")
@@ -189,7 +237,7 @@ class CurrentMirror(Cell):
         ratios = "x".join(str(ratio) for ratio in self.ratios)
         return (f"mirror_{self.kind.token}_w{um_token(self.w)}_l{um_token(self.l)}"
                 f"_f{self.fingers}_r{ratios}_{PATTERNS[self.pattern]}_d{self.dummies}"
-                f"_p{self.per_row}")
+                f"_p{self.per_row}{'_s' if self.straps else ''}")
 
     @property
     def nets(self):
@@ -256,8 +304,10 @@ class CurrentMirror(Cell):
         kind = self.kind
         width = fingers * self.pitch + ROW_ENDS_UM
         activ = Rect(kind.side, kind.below, kind.side + width, kind.below + self.w)
+        span = (activ.y1 + COLUMN_END_UM,
+                activ.y2 + GATE_STRAP_UM - GATE_PAD_UM - BAND_GAP_UM)
         return RowShape(Rect(0, 0, width + 2 * kind.side, self.w + kind.margin), activ,
-                        self.pitch)
+                        self.pitch, span)
 
     def dummy_reach(self, pitch):
         if not self.dummies:
@@ -277,37 +327,54 @@ class CurrentMirror(Cell):
                       self.dummy_reach(pitch))
         activ_x = RING_GAP_UM + outside
 
-        origins, tracks = [], []
+        origins, lines = [], []
         y = RING_GAP_UM
         for row, shape in zip(placement, shapes):
             nets = self.row_nets(row)
-            block = len(nets) * (TRACK_WIDTH_UM + TRACK_SPACE_UM) - TRACK_SPACE_UM
-            top = y + block
-            row_tracks = []
-            for index, net in enumerate(nets):
-                upper = top - index * (TRACK_WIDTH_UM + TRACK_SPACE_UM)
-                row_tracks.append((net, upper - TRACK_WIDTH_UM, upper))
-            origin_y = top + TRACK_GAP_UM - shape.bbox.y1
+            if self.straps:
+                origin_y = y - shape.bbox.y1
+                weights = {net: row.count(net) for net in nets}
+                weights["S"] = len(row)
+                low, high = shape.span
+                row_lines = tuple((net, origin_y + bottom, origin_y + top)
+                                  for net, bottom, top in bands(nets, weights, low, high))
+                gap = STRAP_ROW_GAP_UM
+            else:
+                block = len(nets) * (TRACK_WIDTH_UM + TRACK_SPACE_UM) - TRACK_SPACE_UM
+                top = y + block
+                row_lines = tuple(
+                    (net, top - index * (TRACK_WIDTH_UM + TRACK_SPACE_UM) - TRACK_WIDTH_UM,
+                     top - index * (TRACK_WIDTH_UM + TRACK_SPACE_UM))
+                    for index, net in enumerate(nets))
+                origin_y = top + TRACK_GAP_UM - shape.bbox.y1
+                gap = ROW_GAP_UM
             origins.append((activ_x - shape.activ.x1, origin_y))
-            tracks.append(tuple(row_tracks))
-            y = origin_y + shape.bbox.y2 + ROW_GAP_UM
-        height = y - ROW_GAP_UM + RING_GAP_UM
+            lines.append(row_lines)
+            y = origin_y + shape.bbox.y2 + gap
+        height = y - gap + RING_GAP_UM
+        bus_low, bus_high = RING_GAP_UM, height - RING_GAP_UM
+        if self.straps:
+            # The last gate pad reaches above its row, and TopMetal1 must enclose its TopVia1.
+            height += GATE_PAD_UM + TOP_VIA_ENCLOSURE_UM
+            bus_low, bus_high = 0.0, height
 
         right = max(origin[0] + shape.activ.x2 + max(shape.bbox.x2 - shape.activ.x2,
                                                      self.dummy_reach(pitch))
                     for origin, shape in zip(origins, shapes))
+        bus_width, bus_space = ((POWER_BUS_WIDTH_UM, POWER_BUS_SPACE_UM) if self.straps
+                                else (BUS_WIDTH_UM, BUS_SPACE_UM))
         buses = {}
         x = right + BUS_GAP_UM
         for net in ["S"] + self.nets:
-            buses[net] = Rect(x, RING_GAP_UM, x + BUS_WIDTH_UM, height - RING_GAP_UM)
-            x += BUS_WIDTH_UM + BUS_SPACE_UM
-        width = x - BUS_SPACE_UM + RING_GAP_UM
+            buses[net] = Rect(x, bus_low, x + bus_width, bus_high)
+            x += bus_width + bus_space
+        width = x - bus_space + RING_GAP_UM
 
         activs = [shape.activ.moved(*origin) for origin, shape in zip(origins, shapes)]
         diffusion = activs[0]
         for activ in activs[1:]:
             diffusion = diffusion.union(activ)
-        return Plan(Rect(0, 0, width, height), tuple(origins), tuple(tracks), buses, diffusion)
+        return Plan(Rect(0, 0, width, height), tuple(origins), tuple(lines), buses, diffusion)
 
     def latchup_reach(self):
         return self.plan(self.estimated_row).latchup_reach()
@@ -325,7 +392,10 @@ class CurrentMirror(Cell):
         def drawn_shape(fingers):
             row = drawn[fingers]
             pitch = row.gates[1].x1 - row.gates[0].x1
-            return RowShape(row.bbox, row.activ, pitch)
+            span = (max(column.y1 for column in row.columns),
+                    min(min(column.y2 for column in row.columns),
+                        row.gate_strap.y1 - GATE_PAD_UM - BAND_GAP_UM))
+            return RowShape(row.bbox, row.activ, pitch, span)
 
         plan = self.plan(drawn_shape)
         reach = plan.latchup_reach()
@@ -334,11 +404,12 @@ class CurrentMirror(Cell):
                             f"from the ring ({self.kind.latchup_rule})")
 
         script = MagicScript(self.name)
+        bus_layer = "metal6" if self.straps else "metal3"
         script.comment("BUSES")
         for bus in plan.buses.values():
-            script.paint("metal3", bus)
+            script.paint(bus_layer, bus)
 
-        for index, (row, origin, tracks) in enumerate(zip(placement, plan.origins, plan.tracks)):
+        for index, (row, origin, lines) in enumerate(zip(placement, plan.origins, plan.lines)):
             geometry = drawn[len(row) * self.fingers]
             x, y = origin
             script.comment(f"ROW {index + 1}")
@@ -349,35 +420,53 @@ class CurrentMirror(Cell):
             columns = [column.moved(x, y) for column in geometry.columns]
             owners = ["S" if number % 2 == 0 else row[number // self.fingers]
                       for number in range(len(columns))]
-            for net, bottom, top in tracks:
+            for net, bottom, top in lines:
                 own = [column for column, owner in zip(columns, owners) if owner == net]
                 bus = plan.buses[net]
                 line = Rect(own[0].x1, bottom, bus.x2, top)
-                script.paint("metal2", line)
                 for column in own:
-                    script.paint("metal1", Rect(column.x1, line.y1, column.x2,
-                                                column.y1 + COLUMN_OVERLAP_UM))
+                    if not self.straps:
+                        script.paint("metal1", Rect(column.x1, line.y1, column.x2,
+                                                    column.y1 + COLUMN_OVERLAP_UM))
                     script.paint("via1", Rect(column.x1 + COLUMN_VIA_INSET_UM,
                                               line.y1 + VIA_INSET_UM,
                                               column.x2 - COLUMN_VIA_INSET_UM,
                                               line.y2 - VIA_INSET_UM))
-                script.paint("via2", Rect(bus.x1, line.y1, bus.x2, line.y2).grown(-VIA_INSET_UM))
+                if self.straps:
+                    self.draw_strap(script, line, bus)
+                else:
+                    script.paint("metal2", line)
+                    script.paint("via2", Rect(bus.x1, line.y1, bus.x2,
+                                              line.y2).grown(-VIA_INSET_UM))
 
             # Gate strap to the IN bus, which closes the diode connection
             strap = geometry.gate_strap.moved(x, y)
             bus = plan.buses["IN"]
             script.paint("metal2", Rect(strap.x1, strap.y1, bus.x2, strap.y2))
-            pad = Rect(bus.x1, strap.y1 - STRAP_PAD_UM, bus.x2, strap.y2 + STRAP_PAD_UM)
-            script.paint("metal2", pad)
-            script.paint("via2", pad.grown(-VIA_INSET_UM))
+            if self.straps:
+                pad = Rect(bus.x1, strap.y1 - GATE_PAD_UM, bus.x2, strap.y2 + GATE_PAD_UM)
+                self.draw_strap(script, pad, bus)
+            else:
+                pad = Rect(bus.x1, strap.y1 - STRAP_PAD_UM, bus.x2, strap.y2 + STRAP_PAD_UM)
+                script.paint("metal2", pad)
+                script.paint("via2", pad.grown(-VIA_INSET_UM))
 
         script.comment("GUARD RING")
         ring_around(script, plan.box, "B", kind=self.kind.ring)
 
         script.comment("LABELS")
         for net, bus in plan.buses.items():
-            script.label(net, Rect(bus.x1, bus.y1, bus.x2, bus.y1 + LABEL_UM), "metal3")
+            script.label(net, Rect(bus.x1, bus.y1, bus.x2, bus.y1 + LABEL_UM), bus_layer)
         return script
+
+    def draw_strap(self, script, line, bus):
+        """Metal2 to Metal5 with vias all along, and TopVia1 up to the net's own bus."""
+        for layer in STRAP_METALS:
+            script.paint(layer, line)
+        for layer in STRAP_VIAS:
+            script.paint(layer, line.grown(-VIA_INSET_UM))
+        script.paint("via5", Rect(bus.x1 + TOP_VIA_INSET_UM, line.y1,
+                                  bus.x2 - TOP_VIA_INSET_UM, line.y2))
 
     def draw_dummies(self, script, geometry, x, y):
         if not self.dummies:
