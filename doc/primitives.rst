@@ -365,14 +365,25 @@ drains are the odd columns inside it and its sources are the even columns, which
 its neighbours, so a row of units is a single device from Magic's generator with nf equal to the
 fingers in the row. The generator is called with the same options as for the varactor, so
 sources and drains stay on Metal1 columns and the gates of the row are joined by a Metal2 strap
-along its top. Every gate in the cell is on IN.
+along its top. Every gate in the cell is on IN, and the gate strap of every row runs right on
+Metal2 to the IN bus, which closes the diode connection.
 
-- Each row has a Metal2 track below it for every net in the row, S nearest the row, 0.3 um wide
+The columns reach their nets in one of two ways.
+
+- Tracks (the default). Below each row lies a Metal2 track for every net in the row, 0.3 um wide
   at a 0.55 um pitch. Each Metal1 column runs down to its own net's track and meets it with a
-  single Via1.
-- The tracks run right to Metal3 buses, one a net (S, IN, then OUT1 to OUTN), 0.6 um wide and
-  0.4 um apart. The gate strap of every row runs right on Metal2 to the IN bus, which closes the
-  diode connection.
+  single Via1. The tracks run right to Metal3 buses, one a net (S, IN, then OUT1 to OUTN),
+  0.6 um wide and 0.4 um apart. This suits small currents.
+- Straps (``straps=True``). Over each row lies a band for every net in the row, Metal2 to Metal5
+  with vias all along, and each column meets its own band with a column of Via1. The bands share
+  the height between the columns' ends and 0.6 um below the gate strap in proportion to the
+  current that they carry, so S takes about half, and none is narrower than 0.62 um. The bands run
+  right to TopMetal1 buses, 3 um wide and 1.64 um apart, and meet their own bus with TopVia1. The
+  rows stand 1 um apart and need no tracks. This is for the QVCO's tail, whose rows carry 4 mA
+  each.
+
+The rest is common to both.
+
 - The dummies are poly stripes at the gate pitch beyond each end of each row's diffusion, 0.07 um
   from it (Gat.d). They span the gates' height and are lengthened downwards to 0.1 um2 where a
   short l would leave them under Gat.e. They lie on field oxide and add no device.
@@ -423,6 +434,9 @@ by side.
    * - ``per_row``
      - units in a full row
      - 1 to 64, and no more than the units
+   * - ``straps``
+     - bands over the rows instead of tracks
+     - False, or True where every row holds its bands
 
 The lengths and the upper widths are the model ranges of the kit's ngspice corner files. The other
 edges come from the layout or are the largest values that a sign-off cell holds.
@@ -435,9 +449,13 @@ edges come from the layout or are the largest values that a sign-off cell holds.
 - Every point of diffusion must lie within 20 um of the ring, which is LU.b for the nMOS
   diffusion and the substrate ties and LU.a for the pMOS diffusion and the n-well ties. The cell
   works out the whole plan from its parameters and the generator's margins before it draws
-  anything, and checks it again with the generated rows. A reach of exactly 20 um is accepted. The kit's deck does not
-  catch a long row (signoff/pending, scope:drc:latchup_reach), and it does not run LU.a.
+  anything, and checks it again with the generated rows. A reach of exactly 20 um is accepted.
+  The kit's deck does not catch a long row (signoff/pending, scope:drc:latchup_reach), and it
+  does not run LU.a.
 - The ring's box is at most 500 um a side, the guard ring's own range.
+- With straps, each row needs w - 0.595 um for its bands, 0.62 um for each net in the row and
+  0.4 um between them. The smallest TopVia1 with its Metal5 enclosure sets the 0.62 um (TV1.a,
+  TV1.c). Two nets need w of at least 2.24 um and six nets 6.32 um.
 - The upper limits of fingers, outputs, ratio, dummies and per_row are not rules of the kit. They
   are the largest values held by the sign-off cells below.
 
@@ -447,16 +465,18 @@ edges come from the layout or are the largest values that a sign-off cell holds.
    * - port
      - function
    * - IN
-     - input: every gate and the input unit's drain (Metal3 bus)
+     - input: every gate and the input unit's drain
    * - OUT1 to OUTN
-     - drains of each output's units (Metal3 buses)
+     - drains of each output's units
    * - S
-     - sources (Metal3 bus)
+     - sources
    * - B
      - guard ring: substrate for nMOS, n-well for pMOS (Metal1)
 
+IN, OUT1 to OUTN and S are buses on Metal3, or on TopMetal1 with straps.
+
 Every cell below passed DRC, LVS and extraction in ``signoff run signoff/primitives.toml`` at
-commit 0a77577, which gave the areas. tests/test_current_mirror.py holds a case just past each
+commit 9bcaf07, which gave the areas. tests/test_current_mirror.py holds a case just past each
 edge, which must raise ``ParameterError`` before any file is written.
 
 .. list-table:: Sign-off cells of the mirror
@@ -465,10 +485,9 @@ edge, which must raise ``ParameterError`` before any file is written.
    * - cell
      - area (um2)
      - holds
-   * - ``mirror_lvn_w10_l1_f8_r60x60_id_d1_p41``
-     - 18744
-     - the QVCO's tail mirror; three rows in a 460 um by 39.3 um box, whose middle is 19.65 um
-       from the ring (LU.b; 40 units a row gives four rows and 25.7 um)
+   * - ``mirror_lvn_w10_l1_f8_r60x60_id_d1_p41_s``
+     - 17466
+     - the QVCO's tail mirror, on straps
    * - ``mirror_hvp_w5_l2_f4_r1_id_d1_p2``
      - 320.4
      - the LDO error amplifier's load
@@ -502,18 +521,32 @@ edge, which must raise ``ParameterError`` before any file is written.
    * - ``mirror_hvp_w10_l8p16_f2_r7_id_d0_p2``
      - 2262.5
      - the LU.a edge across the rows, 20.00 um (l = 8.17 um gives 20.02 um)
+   * - ``mirror_lvn_w10_l1_f8_r60x60_id_d1_p41``
+     - 18744
+     - the tail on tracks, the LU.b edge along the rows: three rows in a 460 um by 39.3 um box,
+       19.65 um (40 units a row gives four rows and 25.7 um)
+   * - ``mirror_lvp_w2p24_l013_f2_r1_id_d0_p1_s``
+     - 183.1
+     - the smallest straps, two nets a row (w = 2.23 um is refused)
+   * - ``mirror_hvp_w6p32_l04_f2_r1x1x1x1_id_d1_p5_s``
+     - 432.5
+     - straps for six nets in a row (w = 6.31 um is refused)
+   * - ``mirror_hvn_w10_l045_f16_r2x2_cc_d1_p5_s``
+     - 1206.2
+     - straps on hv nMOS in a common centroid
 
-The largest cells are kept moderate for CI time, so no cell holds every upper edge at once. The
-twelve mirror cells add about 10 s to the sign-off run and about 30 s to the build of the cells
-with two jobs (``signoff run`` 18.4 s against 9.0 s for a scratch copy of the configuration
-without them, 1.5 CPU minutes in all). The QVCO's tail mirror is the largest, with 968 fingers.
+The largest cells are kept moderate for CI time, so no cell holds every upper edge at once. On
+this machine the sixteen cells took 48 s to build from a fresh build folder with two jobs, and
+``signoff run signoff/primitives.toml`` took 34.8 s against 7.9 s for a scratch copy of the
+configuration without them (2.2 CPU minutes more, with the build). Both tails, 968 fingers
+each, take most of it.
 
 Sizing for the blocks
 ~~~~~~~~~~~~~~~~~~~~~
 
 The QVCO's tail mirror takes the IBIAS pin's 100 uA into one unit, and its two outputs of 60
 units each carry the 6 mA tail of each core. Each unit is 8 fingers of 10 um by 1 um
-(W/L = 80/1).
+(W/L = 80/1), and the rows are on straps.
 
 - Headroom. The tail node sits near 0.25 V, so the tail must have a VDSAT of 0.15 V or less at ss
   and -40 C. The model's saturation voltage (PSP vdss) of an output unit there is 0.108 V.
@@ -523,7 +556,7 @@ units each carry the 6 mA tail of each core. Each unit is 8 fingers of 10 um by 
   and fast_cold) and large at slow_cold, where the VGS is 0.363 V.
 - Area. A wider or longer unit lowers the slow_cold error only slowly, and the array must fit
   the guard ring, with one side within 40 um for LU.b and the other within 500 um. Units of 80/1
-  fill 460 um by 39.3 um. The same W with l = 1.5 um or 2 um does not fit.
+  fill 474 um by 35.5 um on straps. The same W with l = 1.5 um or 2 um does not fit.
 
 A scratch ngspice sweep of one input and one output unit, with the kit's corner files, gave the
 figures below. The sweep ran outside the repository and no commit repeats it.
@@ -581,7 +614,8 @@ to this primitive.
 The LDO's error amplifier is an npn13G2 pair whose tail takes the LDO's 20 uA IBIAS, so each side
 of its hv pMOS load carries 10 uA at balance. Each unit is 4 fingers of 5 um by 2 um
 (W/L = 20/2). Its VSG is 0.91 V at tt and 1.00 V at slow_cold, well within the 3.3 V input, and
-its vdss is 0.21 V at tt. The two units sit side by side with one dummy stripe at each end.
+its vdss is 0.21 V at tt. The two units sit side by side on tracks with one dummy stripe at each
+end.
 
 Bench
 ~~~~~
@@ -597,7 +631,7 @@ Results
 ~~~~~~~
 
 Extracted, from ``signoff run signoff/primitives.toml`` and ``signoff sim
-signoff/primitives.toml mirror --samples 12`` at commit 0a77577. The schematic gave the same
+signoff/primitives.toml mirror --samples 12`` at commit 9bcaf07. The schematic gave the same
 figures within 0.001 % (``--schematic``, same commit). The accuracy row is missed at slow_cold
 and stays in signoff/pending with its figure.
 
@@ -640,11 +674,12 @@ and stays in signoff/pending with its figure.
      - 1.0018
      - 0.000
 
-Over 12 mismatch samples at tt the tail's errors spread from -3.52 % to -2.04 % (sigma 0.50 %)
-on OUT1 and from -3.49 % to -2.12 % (sigma 0.49 %) on OUT2, and the load's from -0.31 % to
-+2.18 % (sigma 0.75 %). Seven of the 36 values lie outside 3 %, all on the tail, so the stretch
+Over 12 mismatch samples at tt the tail's errors spread from -3.53 % to -1.54 % (sigma 0.53 %)
+on OUT1 and from -3.60 % to -1.52 % (sigma 0.57 %) on OUT2, and the load's from -0.31 % to
++2.18 % (sigma 0.75 %). Eleven of the 36 values lie outside 3 %, all on the tail, so the stretch
 row mirror_matching is missed. The tail's spread comes mostly from its single input unit. On the
-schematic the spread was -3.32 % to -2.09 % on the tail and -1.08 % to +0.89 % on the load.
+schematic the spread was -3.32 % to -2.09 % on the tail and -1.08 % to +0.89 % on the load, with
+5 values outside.
 
 Hand calculation
 ~~~~~~~~~~~~~~~~
@@ -654,7 +689,7 @@ The tail's error is predicted from the operating point as
 output unit at 0.25 V. tests/test_mirror_hand.py runs one input and one output unit with the
 kit's models, and holds the simulated error to that prediction within 10 % at tt and at
 slow_cold, and to a negative sign. The figures below are its operating points at commit
-0a77577, against the bench's extracted figure.
+0a77577, whose unit is the same, against the bench's extracted figure at 9bcaf07.
 
 .. list-table:: Tail error by hand and from the bench
    :header-rows: 1
@@ -679,20 +714,34 @@ Wire resistance
 ~~~~~~~~~~~~~~~
 
 The sign-off extracts capacitance only (parasitics = "c"), so the figures above leave out the
-resistance of the tracks, and the tail's are much too good. In a scratch copy of the
-configuration that gave the two bench cells parasitics = "rc", ``signoff sim ... mirror`` at
-commit 0a77577 gave a tail error of -16.0 % and -14.5 % at tt, -25.2 % and -24.0 % at slow_hot,
--7.8 % and -6.0 % at fast_cold and -10.5 % and -8.7 % at slow_cold on OUT1 and OUT2, with the
-diode's VGS raised to 0.454 V at tt. The load stayed within 0.04 %.
+resistance of the wiring. Two scratch copies of the configuration gave the bench cells
+parasitics = "rc" and ran ``signoff sim ... mirror --samples 0``.
 
-- Each row of the tail carries about 4 mA of source current along 450 um of 0.3 um Metal2, which
-  lifts the sources far from the S bus by up to about 0.3 V. Near 0.25 V, 1 mV of source
-  difference moves a unit's current by about 2 %.
-- The output tracks drop up to about 0.15 V at the far end of a row, so those units leave
-  saturation.
-- The tracks and buses are not sized for electromigration either. The tail's buses carry 6 mA on
-  0.6 um of Metal3.
+.. list-table:: Tail error with wire resistance (OUT1, OUT2)
+   :header-rows: 1
 
-The tail therefore needs its own routing before the QVCO uses it: sources on a thick top-metal
-plane fed near the input unit, drains on wide straps over the rows, or source degeneration. The
-mirror cell does not do this yet.
+   * - corner
+     - tracks, commit 0a77577 (%)
+     - straps, commit 9bcaf07 (%)
+   * - tt
+     - -16.0, -14.5
+     - -1.59, -1.55
+   * - slow_hot
+     - -25.2, -24.0
+     - -0.89, -0.86
+   * - fast_cold
+     - -7.8, -6.0
+     - -0.99, -0.93
+   * - slow_cold
+     - -10.5, -8.7
+     - -7.18, -7.13
+
+- On tracks each row of the tail carries about 4 mA of source current along 450 um of 0.3 um
+  Metal2, which lifted the diode's VGS to 0.454 V at tt. By hand the output tracks also drop up
+  to about 0.15 V at the far end of a row. Near 0.25 V, 1 mV of source difference moves a unit's
+  current by about 2 %. This is why the tail is drawn on straps.
+- On straps the diode's VGS rises by 6.8 mV at tt, because its source sits in the middle of the
+  middle row's S band. The outputs gain about 1 % against the capacitance-only figures.
+- The LDO's load on tracks stayed within 0.04 % of its figures above.
+- The rc extraction of the tail took about 4 minutes, so the sign-off keeps "c". The straps and
+  buses are not sized for electromigration, which nothing here checks.
