@@ -135,7 +135,7 @@ class Plan:
     box: Rect               # ring inner edge
     origins: tuple          # generator origin of each row
     lines: tuple            # per row: ((net, bottom, top), ...), a track or a strap a net
-    buses: dict             # net to Metal3 bus
+    buses: dict             # net to its bus
     diffusion: Rect         # span of every row's diffusion
 
     def latchup_reach(self):

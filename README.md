@@ -12,7 +12,7 @@ series-coupled quadrature VCO and the capless LDO that supplies it, both still t
 | --- | --- | --- | --- | --- |
 | HBT cross-coupled pair | `HbtCrossPair` | npn13G2 (kit PCell) | `nx`, `per_side`, `spacing` | C1, C2, E1, E2, SUB |
 | MOS varactor array | `VaractorArray` | sg13_lv_nmos (Magic generator) | `w`, `l`, `fingers`, `dummies`, `per_row` | G, T, SUB |
-| current mirror | `CurrentMirror` | sg13_lv_nmos, sg13_hv_nmos, sg13_lv_pmos, sg13_hv_pmos (Magic generator) | `device`, `w`, `l`, `fingers`, `ratios`, `pattern`, `dummies`, `per_row` | IN, OUT1 to OUTN, S, B |
+| current mirror | `CurrentMirror` | sg13_lv_nmos, sg13_hv_nmos, sg13_lv_pmos, sg13_hv_pmos (Magic generator) | `device`, `w`, `l`, `fingers`, `ratios`, `pattern`, `dummies`, `per_row`, `straps` | IN, OUT1 to OUTN, S, B |
 
 A cell's name carries every parameter that changes the drawing, for example
 `varactor_w2_l013_f64_d1_r16` (w = 2 um, l = 0.13 um, 64 fingers, one dummy at each row end, 16
