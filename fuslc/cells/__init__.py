@@ -1,9 +1,10 @@
 from .cap_array import CapArray
+from .current_mirror import CurrentMirror
 from .guard_ring import GuardRing, GuardRingSample
 from .hbt_cross_pair import HbtCrossPair
 from .hbt_diff_pair import HbtDiffPair
 from .res_array import ResArray
 from .varactor import VaractorArray
 
-__all__ = ["CapArray", "GuardRing", "GuardRingSample", "HbtCrossPair", "HbtDiffPair", "ResArray",
-           "VaractorArray"]
+__all__ = ["CapArray", "CurrentMirror", "GuardRing", "GuardRingSample", "HbtCrossPair",
+           "HbtDiffPair", "ResArray", "VaractorArray"]
