@@ -4,6 +4,7 @@ from itertools import combinations
 METALS = {
     "metal1": ("metal1",), "metal2": ("metal2",), "metal3": ("metal3",),
     "via1": ("metal1", "metal2"), "via2": ("metal2", "metal3"), "psc": ("metal1",),
+    "metal4": ("metal4",), "via3": ("metal3", "metal4"), "via4": ("metal4", "metal5"),
     "metal5": ("metal5",), "metal6": ("metal6",), "via5": ("metal5", "metal6"),
 }
 
