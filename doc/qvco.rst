@@ -43,3 +43,24 @@ Run time
 
 The tune runs start from a preset steady state rather than from a kick. The review estimated
 about 1.5 ns of transient for such a run against about 4 ns from a kick.
+
+Bias and passives
+-----------------
+
+The primitives' characterisation (doc/primitives.rst) left four points that the tank and bias
+study must settle before the QVCO's layout.
+
+- The tail mirror misses mirror_accuracy at slow_cold. Its outputs sit at the tail's 0.25 V and
+  its diode at its own VGS (0.29 V at tt, 0.36 V at slow_cold), so the output conductance takes
+  8.4 % of the current there. No unit that fits one guard ring meets 3 %. The bias must hold the
+  mirror's diode at the tail's voltage, or set the tail node at the diode's VGS with the headroom
+  of the coupling pair written out again at slow_cold.
+- C2 of 7 um by 7 um is 74.6 fF in the kit's cap_cmim model, not the 60 fF of the first cut
+  (6.3 um by 6.3 um gives 60.5 fF). The study takes the value from the model.
+- The cap_cmim model has no series inductance. The kit's RF MIM model, run once, puts a 14 um by
+  14 um unit close to its self-resonance at 60 GHz (Q of 4). The varactor coupling capacitor is
+  therefore sized with the RF model or split into smaller units, and its Q is given with the
+  model that made it.
+- The coupling pair's transit frequency at its first-cut bias is 213 GHz at slow_hot after
+  extraction and 230 GHz in its schematic, below the 250 GHz stretch row. The start-up margin at
+  slow_hot is computed with the extracted figure.
