@@ -1479,7 +1479,8 @@ must enclose. ``make rings`` checks the GDS of every cell in the library against
 ``diff_pair_ring_dropped`` applies tests/faults/diff_pair_ring_dropped.patch, which draws the
 differential pair without its ring, rebuilds two pairs and runs ``make rings``. In the run of
 commit 5f3f6d7 the check reported both pairs with ``ring ring is missing`` and the fault counted
-as caught. The clean cells gave ``ringcheck: PASS, 35 GDS``.
+as caught. The clean-clone run of .ci/run at commit fb1aed6, on 2 cores, gave
+``ringcheck: PASS, 65 GDS`` and the fault again counted as caught.
 
 Runs
 ~~~~
