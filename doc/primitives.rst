@@ -269,7 +269,10 @@ The guard ring is a closed ring of ties around a box whose lower left corner is 
 origin. The substrate kind is pSD diffusion with a contact strip, and the n-well kind is nSD
 diffusion with a contact strip in an n-well that covers the ring and the box, because what it
 encloses sits in that well. The contact strip is 0.14 um inside each edge of the diffusion, and
-Metal1 covers it. With ``metal = 2`` a Metal2 strip with Via1 lies over the Metal1.
+Metal1 covers the whole diffusion. With ``metal = 2`` a Metal2 strip with Via1 lies over the
+contact strip. A random draw of sample rings found M1.c1 markers at the corners of substrate rings
+1.285 um and 2.81 um wide while the Metal1 was only the contacts' own, so those two rings are
+sign-off cells.
 
 A primitive places the ring as its own cell instance named ``ring`` and labels the ring's net on a
 Metal1 patch of its own, so that the label belongs to the parent. The instance name is what the
@@ -336,6 +339,12 @@ sg13_lv_pmos in an n-well ring, with ports D, G, S and the ring's net. Their nam
    * - ``sample_guard_ring_nw_2p5x500_w062_m2``
      - 2117.3
      - a narrow tall box, n-well, Metal2
+   * - ``sample_guard_ring_sub_24p73x4p045_w1p285_m2``
+     - 182.6
+     - once drawn with M1.c1 markers at its corners
+   * - ``sample_guard_ring_sub_29p79x57p885_w2p81_m1``
+     - 2254.7
+     - once drawn with M1.c1 markers at its corners
 
 Every ring of the other primitives is this cell, drawn at the default width of 0.62 um with
 Metal1, so the sign-off cells of the pairs and the varactor arrays hold it as placed.

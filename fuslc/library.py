@@ -44,6 +44,8 @@ PRIMITIVES = (
     GuardRingSample(width=500.0, height=500.0, kind="substrate", ring_width=5.0, metal=2),
     GuardRingSample(width=500.0, height=500.0, kind="nwell", ring_width=5.0, metal=2),
     GuardRingSample(width=2.5, height=500.0, kind="nwell", ring_width=0.62, metal=2),
+    GuardRingSample(width=24.73, height=4.045, kind="substrate", ring_width=1.285, metal=2),
+    GuardRingSample(width=29.79, height=57.885, kind="substrate", ring_width=2.81, metal=1),
 
     CapArray(w=7.0, l=7.0),
     CapArray(w=14.0, l=14.0),

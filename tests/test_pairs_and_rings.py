@@ -167,3 +167,18 @@ def test_every_pair_places_its_ring_as_an_instance(cell, tmp_path_factory):
     script = cell.layout(tmp_path_factory.getbasetemp() / "kit")
     assert len(script.children) == 1
     assert "identify ring" in "\n".join(script.lines)
+
+
+# Ring widths that a random draw found with M1.c1 markers at the ring's corners, before the
+# ring's Metal1 covered its whole diffusion
+@pytest.mark.parametrize("name", ["sample_guard_ring_sub_24p73x4p045_w1p285_m2",
+                                  "sample_guard_ring_sub_29p79x57p885_w2p81_m1"])
+def test_once_broken_rings_are_sign_off_cells(name):
+    assert name in cell_names()
+
+
+def test_ring_metal_covers_its_diffusion():
+    script = GuardRing(width=10, height=4, ring_width=1.285).layout()
+    diffusion = [rect for layer, rect in script.shapes if layer == "psd"]
+    metal = [rect for layer, rect in script.shapes if layer == "metal1"]
+    assert all(rect in metal for rect in diffusion)

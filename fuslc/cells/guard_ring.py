@@ -96,8 +96,11 @@ class GuardRing(Cell):
         outer = self.outer
         if well:
             script.paint(well, self.extent)
+        # Metal1 over the whole diffusion, because Magic's own contact metal left the corner
+        # contacts of some widths short of their endcap (M1.c1 at ring widths 1.285 and 2.81 um)
         for side in ring_sides(outer, self.ring_width):
             script.paint(diffusion, side)
+            script.paint("metal1", side)
         strip = outer.grown(-CONTACT_INSET_UM)
         strip_width = self.ring_width - 2 * CONTACT_INSET_UM
         for side in ring_sides(strip, strip_width):
