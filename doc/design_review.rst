@@ -296,3 +296,69 @@ extracted netlists of the varactor runs show to be untrue, and rows 16 and 17 re
      - low
      - The leads run uses a skin-effect R at the oscillation frequency (row 12).
      - Not built yet (QVCO leads run).
+
+The other primitives and the guard ring check
+---------------------------------------------
+
+The change reviewed here is step 2 of the plan at commit fb1aed6: the guard ring as a placed cell
+with its sample cells, the HBT differential pair and end dummies for both pairs, the MIM and rppd
+arrays, the current mirrors, the guard ring check with the ring list of the sign-off cells and its
+planted fault, and the benches hbt_pair, mirror, cap_array and res_array. One reviewer who had no
+part in it got the issue, the plan and the locked limits, and worked cases with a clean-clone
+.ci/run on 2 cores, DRC and LVS of about 400 accepted parameter sets outside the sign-off list,
+the benches through ``signoff sim``, its own ngspice deck of the kit npn13G2 and the ring check on
+edited GDS. It reported four faults. Each was checked and fixed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 30 20
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 26
+     - The ring check never reported an npn13G2 without a guard ring. With the instance ``ring``
+       deleted from ``hbt_dpair_nx2_n1_side_d1`` and ``hbt_xpair_nx2_n1_s0_d1`` and no ring
+       listed, it printed PASS, because the kit's npn13G2 cell holds a closed frame of substrate
+       ties around its own TRANS shape.
+     - medium
+     - An npn13G2 stands for the outline of the cell that holds its TRANS shape, which its own
+       frame cannot enclose. The same two edited GDS now give every device (8 faults). A frame
+       drawn in a cell above TRANS is still blind, and stays a listed miss.
+     - tests/test_ringcheck.py (kit-like npn with and without its ring, the listed miss)
+   * - 27
+     - Accepted ring widths drew M1.c1 markers at the outer corners: 1.2, 2.58 and 3.67 um, both
+       kinds and both metals, 3 of 32 widths tried. A random draw found 1.285 and 2.81 um too.
+     - medium
+     - Metal1 covers the whole tie diffusion, so every contact has 0.14 um of Metal1 around it.
+       The five widths, both kinds and both metals, were drawn again and passed DRC and LVS.
+     - Sign-off cells at 1.2 um (n-well), 1.285 um and 2.81 um (substrate);
+       tests/test_pairs_and_rings.py
+   * - 28
+     - ``metal = 2`` at a ring width of 0.58 to 0.595 um drew Metal2 with no Via1, because the
+       0.30 um contact strip less the via insets leaves 0.18 um. The Metal2 floated and a block
+       that joined SUB on Metal2 only would have been open.
+     - low
+     - Metal2 and its Via1 take the whole ring width. The 0.58 um ring with Metal2 holds 24 Via1
+       cuts.
+     - Sign-off cell ``sample_guard_ring_sub_2p5x2p5_w058_m2``; tests/test_pairs_and_rings.py
+   * - 29
+     - ``VaractorArray(w=0.3, l=10.0, fingers=64, per_row=64, dummies=0)`` was accepted and then
+       failed in ``build`` on the guard ring's 500 um box after kit files were written. The same
+       set built and passed at c2ffe62, before the ring became a cell.
+     - low
+     - The array estimates its ring box from its parameters and refuses one over 500 um before
+       any file is written, as the pairs and mirrors do.
+     - Sign-off cell ``varactor_w03_l10_f47_d0_r47`` (491.6 um box); tests/test_cells.py refuses
+       48 fingers a row
+
+Checked and sound in the same turn: the clean-clone .ci/run ended SIGNOFF OPEN with only
+mirror_accuracy open and listed; every bench figure in doc/primitives.rst was reproduced by
+``signoff sim``; the hand compares catch a factor of 2 and a swapped sense; fT by extrapolation
+agrees at 20, 50 and 100 GHz (327.6 to 333.0 GHz for the kit device) while |h21| = 1 lies at
+405 GHz; the extracted first-cut pair carries 0.30 fF between B1 and B2; the committed views equal
+fresh ones; the pending list only drops or narrows locked rows. The offset of the LDO's pair at
+slow_hot with the same 12 seeds reaches -2.72 mV, inside 3 mV with little margin (the row is held
+at tt).

@@ -396,7 +396,7 @@ rfmode = 1 so that the kit's model includes the gate resistance.
      - fingers in a full row
      - 1 to 64
 
-Three limits come from the layout rather than from the kit's model range.
+Four limits come from the layout rather than from the kit's model range.
 
 - A finger narrower than 0.3 um cannot hold a source and drain contact with its diffusion
   enclosure (Cnt.a and Cnt.c), and the generator then draws a dogbone diffusion.
@@ -407,6 +407,10 @@ Three limits come from the layout rather than from the kit's model range.
   again on the generated row. A reach of exactly 20 um is accepted. The kit's deck only reports
   a diffusion that lies wholly beyond 20 um of a tie, so a long row passes it either way
   (signoff/pending, scope:drc:latchup_reach).
+- The box inside the guard ring must stay within the ring's 500 um. The cell estimates it from
+  the same parameters and refuses a longer row before any file is written (design review row 29).
+  ``varactor_w03_l10_f47_d0_r47`` holds the edge with a 491.6 um box, and 48 fingers a row are
+  refused.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -473,6 +477,9 @@ as cells.
    * - ``varactor_w9p7_l1_f1_d1_r1``
      - 122.0
      - once: 2 of M2.b
+   * - ``varactor_w03_l10_f47_d0_r47``
+     - 1944.3
+     - the longest row inside a guard ring (run of its own, see below)
 
 Bench
 ~~~~~
@@ -1412,7 +1419,8 @@ For every listed ring the check reports a fault when:
 - A device listed in ``encloses`` has no instance, has nothing drawn, or has a bounding box that
   is not inside the ring's hole.
 
-Over the flattened layout it then reports every npn13G2 (a TRANS shape) and every MOS gate
+Over the flattened layout it then reports every npn13G2 (the outline of the cell that holds its
+TRANS shape) and every MOS gate
 (GatPoly over Activ) that is not inside a closed ring of either kind. That step uses all tie
 diffusion of the layout, listed or not. A substrate tie is Activ under pSD and outside NWell, and
 an n-well tie is Activ inside NWell and outside pSD. pSD and NWell are taken from the whole
@@ -1470,11 +1478,14 @@ a break up to about 8 % wider than ``max_gap_um`` can count as closed.
 What it does not check
 ~~~~~~~~~~~~~~~~~~~~~~
 
-- The kit's npn13G2 cell carries its own closed frame of Activ under pSD around the device. Every
-  npn13G2 therefore counts as enclosed in the flattened step, and only a listed ring catches a
-  lost guard ring around an HBT. The test of this case is an expected failure.
-- The flattened step holds only the TRANS shape or the gate to the ring, not the whole device.
-  The listed step holds the instance's whole bounding box.
+- The kit's npn13G2 cell carries its own closed frame of Activ under pSD around the device, in
+  the same cell as its TRANS shape. The first form of the check held only the TRANS shape, which
+  that frame always enclosed, so no npn13G2 was ever reported (found in the design review). An
+  npn13G2 now stands for the outline of the cell that holds its TRANS, which the frame cannot
+  enclose. A frame drawn in a cell above the one that holds TRANS still counts as a ring, and the
+  test of that case is an expected failure.
+- The flattened step holds only the cell outline of an npn13G2 or the gate of a MOS to the ring,
+  not the whole MOS. The listed step holds the instance's whole bounding box.
 - Devices other than npn13G2 and MOS (resistors, diodes, MIM capacitors) are not recognised, and a
   listed ``encloses`` path is not required to hold a device.
 - Ring width, contacts, Metal1 over the ring and the ring's connection to a port are not checked.

@@ -38,6 +38,7 @@ PRIMITIVES = (
     VaractorArray(w=3.2, l=1.0, fingers=32, dummies=1, per_row=16),
     VaractorArray(w=5.8, l=0.5, fingers=10, dummies=1, per_row=5),
     VaractorArray(w=9.7, l=1.0, fingers=1, dummies=1, per_row=1),
+    VaractorArray(w=0.3, l=10.0, fingers=47, dummies=0, per_row=47),
 
     GuardRingSample(width=2.5, height=2.5, kind="substrate", ring_width=0.58, metal=1),
     GuardRingSample(width=2.5, height=2.5, kind="nwell", ring_width=0.58, metal=1),
@@ -46,6 +47,8 @@ PRIMITIVES = (
     GuardRingSample(width=2.5, height=500.0, kind="nwell", ring_width=0.62, metal=2),
     GuardRingSample(width=24.73, height=4.045, kind="substrate", ring_width=1.285, metal=2),
     GuardRingSample(width=29.79, height=57.885, kind="substrate", ring_width=2.81, metal=1),
+    GuardRingSample(width=2.5, height=2.5, kind="substrate", ring_width=0.58, metal=2),
+    GuardRingSample(width=2.5, height=2.5, kind="nwell", ring_width=1.2, metal=1),
 
     CapArray(w=7.0, l=7.0),
     CapArray(w=14.0, l=14.0),

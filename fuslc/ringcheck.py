@@ -253,16 +253,21 @@ def shape_path(iterator):
 
 
 def devices(layout, top):
-    """(kind, instance path, polygon) of every npn13G2 (its TRANS shape) and MOS gate."""
+    """(kind, instance path, polygon) of every npn13G2 and MOS gate.
+
+    An npn13G2 stands for the whole outline of the cell that holds its TRANS shape. The kit's
+    cell carries its own closed frame of substrate ties around TRANS, so the TRANS shape alone
+    would always count as enclosed.
+    """
     found = []
     index = layout.find_layer(*TRANS)
     if index is not None:
         iterator = top.begin_shapes_rec(index)
         while not iterator.at_end():
-            polygon = iterator.shape().polygon
-            if polygon is not None:
+            if iterator.shape().polygon is not None:
+                outline = db.Polygon(iterator.cell().bbox())
                 found.append(("npn13G2", shape_path(iterator),
-                              polygon.transformed(iterator.trans())))
+                              outline.transformed(iterator.trans())))
             iterator.next()
 
     gates = (layer_region(layout, top.cell_index(), GATPOLY)

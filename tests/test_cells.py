@@ -86,6 +86,7 @@ def test_varactor_refuses(values):
     {"fingers": 12, "per_row": 16},
     {"w": 10, "l": 0.35, "fingers": 196, "per_row": 49, "dummies": 0},
     {"w": 8.54, "l": 10, "fingers": 16, "per_row": 4, "dummies": 0},
+    {"w": 0.3, "l": 10, "fingers": 47, "per_row": 47, "dummies": 0},
 ])
 def test_varactor_accepts_the_edges(values):
     VaractorArray(**values)
@@ -110,6 +111,8 @@ NARROWED = [
                                  "dummies": 1}, "LU.b", id="varactor_w10_l035_f196_d1_r49"),
     pytest.param(VaractorArray, {"w": 8.56, "l": 10, "fingers": 16, "per_row": 4, "dummies": 0},
                  "LU.b", id="varactor_w8p56_l10_f16_d0_r4"),
+    pytest.param(VaractorArray, {"w": 0.3, "l": 10, "fingers": 48, "per_row": 48, "dummies": 0},
+                 "guard ring box", id="varactor_w03_l10_f48_d0_r48"),
 ]
 
 

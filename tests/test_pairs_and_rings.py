@@ -182,3 +182,10 @@ def test_ring_metal_covers_its_diffusion():
     diffusion = [rect for layer, rect in script.shapes if layer == "psd"]
     metal = [rect for layer, rect in script.shapes if layer == "metal1"]
     assert all(rect in metal for rect in diffusion)
+
+
+def test_narrowest_metal2_ring_has_room_for_its_vias():
+    script = GuardRing(width=2.5, height=2.5, ring_width=0.58, metal=2).layout()
+    vias = [rect for layer, rect in script.shapes if layer == "via1"]
+    assert len(vias) == 4
+    assert all(min(rect.width, rect.height) >= 0.19 + 2 * 0.06 - 1e-9 for rect in vias)

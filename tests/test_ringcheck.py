@@ -179,10 +179,22 @@ def test_listed_device_with_nothing_drawn_is_reported(tmp_path, devices):
     assert faults == ["ring_clean: ring ring does not enclose E1: it has nothing drawn"]
 
 
-@pytest.mark.xfail(strict=True, reason="an npn cell that carries its own closed substrate tie "
-                   "frame, as the kit's npn13G2 does, counts as enclosed without a guard ring")
+@pytest.mark.xfail(strict=True, reason="an npn whose closed substrate tie frame is drawn in a cell "
+                   "above the one that holds its TRANS shape counts as enclosed without a guard "
+                   "ring")
 def test_device_inside_its_own_tie_frame_only_is_reported(tmp_path, rings):
     assert check_gds(rings, gds(tmp_path, layouts.bare)) != []
+
+
+def test_kit_like_npn_without_a_ring_is_reported(tmp_path):
+    listed = one_cell("ring_bare_framed")
+    faults = check_gds(listed, gds(tmp_path, layouts.bare_framed))
+    assert len(faults) == 1 and "npn13G2 Q1" in faults[0]
+
+
+def test_kit_like_npn_inside_its_ring_passes(tmp_path):
+    listed = one_cell("ring_guarded_framed", Ring("ring", "substrate", ("Q1",)))
+    assert check_gds(listed, gds(tmp_path, layouts.guarded_framed)) == []
 
 
 # RING LIST

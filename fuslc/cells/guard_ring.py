@@ -105,8 +105,10 @@ class GuardRing(Cell):
         strip_width = self.ring_width - 2 * CONTACT_INSET_UM
         for side in ring_sides(strip, strip_width):
             script.paint(contact, side)
+        # Metal2 and its Via1 take the whole ring width, because the contact strip of the
+        # narrowest ring leaves no room for a Via1 with its enclosure
         if self.metal == 2:
-            for side in ring_sides(strip, strip_width):
+            for side in ring_sides(outer, self.ring_width):
                 script.paint("metal2", side)
                 script.paint("via1", side.grown(-VIA_INSET_UM))
 

@@ -7,7 +7,7 @@ from ..kitcells import make_mos_row, mos_row_tcl
 from ..layout import MagicScript, Rect
 from ..schematic import Port, Schematic
 from .base import Cell
-from .guard_ring import ring_around
+from .guard_ring import BOX_UM, ring_around
 
 DEVICE = "sg13_lv_nmos"
 W_MIN_UM = 0.30           # Cnt.a plus two Cnt.c, so no dogbone diffusion
@@ -61,11 +61,25 @@ class VaractorArray(Cell):
         require_int("fingers per row", self.per_row, 1, 64)
         if self.fingers > self.per_row and self.fingers % self.per_row:
             raise ParameterError(f"{self.fingers} fingers do not fill rows of {self.per_row}")
+        width, height = self.ring_box()
+        if max(width, height) > BOX_UM[1] + ROUNDING_UM:
+            raise ParameterError(f"the array needs a guard ring box of {width:.2f} um by "
+                                 f"{height:.2f} um, more than the {BOX_UM[1]:g} um that a guard "
+                                 f"ring accepts; use fewer fingers a row")
         reach = self.latchup_reach()
         if reach > LATCHUP_UM + ROUNDING_UM:
             raise ParameterError(f"the middle of the array lies {reach:.2f} um from its substrate "
                                  f"ring, more than the {LATCHUP_UM:g} um of LU.b; use fewer "
                                  f"fingers a row or fewer rows")
+
+    def ring_box(self):
+        """Width and height of the box inside the guard ring, estimated from the parameters."""
+        pitch = self.l + GATE_SPACE_UM
+        activ_width = self.row_fingers * pitch + ROW_ENDS_UM
+        across = BUS_WIDTH_UM + BUS_GAP_UM + self.dummies * pitch + activ_width / 2
+        height = (BAR_PAD_UM + BAR_WIDTH_UM + self.rows * (self.w + ROW_MARGIN_UM + ROW_GAP_UM)
+                  - ROW_GAP_UM + GATE_PAD_UM)
+        return 2 * (across + RING_GAP_UM), height + 2 * RING_GAP_UM
 
     def latchup_reach(self, pitch=None, activ_width=None, row_height=None):
         """Distance from the middle of the array to the nearest side of its substrate ring.

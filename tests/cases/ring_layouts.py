@@ -55,6 +55,19 @@ def tied_npn(drawing):
     return cell
 
 
+def framed_npn(drawing):
+    """An npn whose TRANS shape and closed substrate tie frame share one cell, as in the kit."""
+    cell = drawing.cell("framed_npn")
+    if cell.is_empty():
+        drawing.box(cell, "trans", 0, 0, 1, 2)
+        drawing.box(cell, "emwind", 0.4, 0.5, 0.6, 1.5)
+        for side in [(-1.0, -1.0, 2.0, -0.6), (-1.0, 2.6, 2.0, 3.0),
+                     (-1.0, -0.6, -0.6, 2.6), (1.6, -0.6, 2.0, 2.6)]:
+            drawing.box(cell, "activ", *side)
+            drawing.box(cell, "psd", *side)
+    return cell
+
+
 def nmos(drawing):
     cell = drawing.cell("nmos")
     if cell.is_empty():
@@ -147,6 +160,21 @@ def bare(drawing):
     """A tied npn (Q1) with no guard ring around it."""
     top = drawing.cell("ring_bare")
     drawing.place(top, tied_npn(drawing), "Q1", 0, 0)
+    return top
+
+
+def bare_framed(drawing):
+    """A kit-like npn (Q1) with its own tie frame and no guard ring around it."""
+    top = drawing.cell("ring_bare_framed")
+    drawing.place(top, framed_npn(drawing), "Q1", 0, 0)
+    return top
+
+
+def guarded_framed(drawing):
+    """The same npn inside a guard ring listed as "ring"."""
+    top = drawing.cell("ring_guarded_framed")
+    drawing.place(top, ring(drawing, (-2.0, -2.0, 3.0, 4.0)), "ring")
+    drawing.place(top, framed_npn(drawing), "Q1", 0, 0)
     return top
 
 

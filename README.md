@@ -86,6 +86,6 @@ Test cases that fail stay in the suite as expected failures and do not fail CI.
 | --- | --- |
 | `tests/test_tools.py::test_magic_catches_a_label_off_its_metal[label_off_metal.tcl]` | a port label on Metal2 with no Metal2 under it passes the Magic runner |
 | `tests/test_tools.py::test_magic_catches_a_label_off_its_metal[label_bad_layer.tcl]` | a label on a layer name the kit does not have passes the Magic runner |
-| `tests/test_ringcheck.py::test_device_inside_its_own_tie_frame_only_is_reported` | an npn whose own cell holds a closed substrate tie frame, as the kit's npn13G2 does, counts as enclosed with no guard ring around it |
+| `tests/test_ringcheck.py::test_device_inside_its_own_tie_frame_only_is_reported` | an npn whose closed substrate tie frame is drawn in a cell above the one that holds its TRANS shape counts as enclosed with no guard ring around it (the kit's npn13G2 draws both in one cell, which the check reports) |
 
 A port label with no metal under it leaves the port unconnected in the extracted layout, which the sign-off's LVS should report. No such cell was put through LVS here.
