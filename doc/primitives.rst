@@ -298,7 +298,8 @@ guard ring check reads.
      - 1 or 2
 
 A ring narrower than 0.58 um leaves no room for a contact with its diffusion enclosure (Cnt.a,
-Cnt.c). The smallest box is set by the sample cells below, and a 0.5 um box gave a pSD.l marker
+Cnt.c). Metal2 and its Via1 take the whole ring width, so the narrowest ring has room for its
+vias (design review row 28). The smallest box is set by the sample cells below, and a 0.5 um box gave a pSD.l marker
 (enclosed pSD area) in the kit's deck.
 
 .. list-table:: Ports
@@ -345,6 +346,15 @@ sg13_lv_pmos in an n-well ring, with ports D, G, S and the ring's net. Their nam
    * - ``sample_guard_ring_sub_29p79x57p885_w2p81_m1``
      - 2254.7
      - once drawn with M1.c1 markers at its corners
+   * - ``sample_guard_ring_nw_2p5x2p5_w1p2_m1``
+     - 28.9
+     - once drawn with M1.c1 markers at its corners (design review row 27)
+   * - ``sample_guard_ring_sub_2p5x2p5_w058_m2``
+     - 13.8
+     - narrowest ring with Metal2, once without Via1 (design review row 28)
+
+The last four rows and every cell after the guard ring's Metal1 change passed DRC, LVS and
+extraction in the whole sign-off run of commit 104c142.
 
 Every ring of the other primitives is this cell, drawn at the default width of 0.62 um with
 Metal1, so the sign-off cells of the pairs and the varactor arrays hold it as placed.
@@ -479,7 +489,7 @@ as cells.
      - once: 2 of M2.b
    * - ``varactor_w03_l10_f47_d0_r47``
      - 1944.3
-     - the longest row inside a guard ring (run of its own, see below)
+     - the longest row inside a guard ring (whole run at commit 104c142)
 
 Bench
 ~~~~~
