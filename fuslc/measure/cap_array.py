@@ -1,8 +1,7 @@
 import math
 import sys
-from pathlib import Path
 
-from .varactor import MeasureError
+from . import MeasureError, run
 
 FREQUENCY = 60e9
 COLUMNS = ("c2", "couple")     # admittances written by the bench, in this order
@@ -50,21 +49,7 @@ def report(admittances):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1:
-        print("usage: python -m fuslc.measure.cap_array DATAFILE", file=sys.stderr)
-        return 2
-    path = Path(argv[0])
-    try:
-        if not path.is_file():
-            raise MeasureError(f"{path} was not written")
-        values = report(read_admittances(path.read_text()))
-    except MeasureError as error:
-        print(f"cap_array: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return run("cap_array", argv, lambda text: report(read_admittances(text)))
 
 
 if __name__ == "__main__":

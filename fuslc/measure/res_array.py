@@ -1,8 +1,7 @@
 import math
 import sys
-from pathlib import Path
 
-from .varactor import MeasureError
+from . import MeasureError, run
 
 COLUMNS = ("left", "right")     # currents written by the bench, in this order
 
@@ -44,21 +43,7 @@ def report(voltage, currents):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1:
-        print("usage: python -m fuslc.measure.res_array DATAFILE", file=sys.stderr)
-        return 2
-    path = Path(argv[0])
-    try:
-        if not path.is_file():
-            raise MeasureError(f"{path} was not written")
-        values = report(*read_currents(path.read_text()))
-    except MeasureError as error:
-        print(f"res_array: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return run("res_array", argv, lambda text: report(*read_currents(text)))
 
 
 if __name__ == "__main__":

@@ -1,13 +1,10 @@
 import math
 import sys
 from dataclasses import dataclass
-from pathlib import Path
+
+from . import MeasureError, run
 
 COLUMNS = ("array", "unit")     # admittances written by the bench, in this order
-
-
-class MeasureError(ValueError):
-    pass
 
 
 @dataclass(frozen=True)
@@ -73,21 +70,7 @@ def report(table):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1:
-        print("usage: python -m fuslc.measure.varactor DATAFILE", file=sys.stderr)
-        return 2
-    path = Path(argv[0])
-    try:
-        if not path.is_file():
-            raise MeasureError(f"{path} was not written")
-        values = report(read_table(path.read_text()))
-    except MeasureError as error:
-        print(f"varactor: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return run("varactor", argv, lambda text: report(read_table(text)))
 
 
 if __name__ == "__main__":
