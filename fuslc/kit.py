@@ -9,6 +9,9 @@ CENTRED_GRID_UM = 0.01          # sizes drawn about a device's centre, half on G
 NPN13G2_NX = (1, 10)            # the kit PCell's x-multiplier range
 LV_NMOS_W_UM = (0.15, 10.0)     # finger width
 LV_NMOS_L_UM = (0.13, 10.0)
+MOS_W_MIN_UM = 0.30             # Cnt.a plus two Cnt.c, so no dogbone diffusion
+LATCHUP_UM = 20.0               # LU.a and LU.b, diffusion to the nearest tie of its well
+ROUNDING_UM = 1e-6              # float noise on a size exactly at its limit
 
 
 class ParameterError(ValueError):
@@ -24,18 +27,18 @@ def require_kit(kit):
         raise ParameterError(f"kit {kit!r} is not supported; fuslc draws for {KIT} only")
 
 
-def require_range(name, value, bounds):
+def require_range(name, value, bounds, why=""):
     low, high = bounds
     if not low <= value <= high:
-        raise ParameterError(f"{name} = {value} is outside {low} to {high}")
+        raise ParameterError(f"{name} = {value} is outside {low:g} to {high:g}{why}")
 
 
-def require_int(name, value, low, high=None):
+def require_int(name, value, low, high=None, why=""):
     if isinstance(value, bool) or not isinstance(value, int):
         raise ParameterError(f"{name} must be a whole number, not {value!r}")
     if value < low or (high is not None and value > high):
         span = f"{low} to {high}" if high is not None else f"at least {low}"
-        raise ParameterError(f"{name} = {value} is outside {span}")
+        raise ParameterError(f"{name} = {value} is outside {span}{why}")
 
 
 def require_grid(name, value, grid=GRID_UM, why=""):

@@ -149,6 +149,9 @@ with open(geometry_path, "w") as handle:
 # Metal2 gate strap for l of 0.42 um or more and for w under 0.58 um (M2.b), so the cell joins the
 # Metal1 columns itself.
 MOS_ROW_OPTIONS = "conn_gates 1 topc 1 botc 0 guard 0 full_metal 1 viasrc 0 viadrn 0"
+GATE_SPACE_UM = 0.38            # between the generator's gates
+ROW_ENDS_UM = 0.30              # row diffusion beyond nf gate pitches
+DUMMY_SPACE_UM = 0.07           # dummy poly to a row's diffusion (Gat.d)
 
 
 @dataclass(frozen=True)
@@ -191,12 +194,27 @@ def mos_row_tcl(device, instance, w, l, nf):
             f"{MOS_ROW_OPTIONS}")
 
 
+def generate_gds(command, name, folder):
+    """GDS of one Magic generator call placed at the origin of a cell of its own."""
+    folder = Path(folder)
+    script = folder / f"{name}.tcl"
+    script.write_text(
+        f"load {name} -silent\n"
+        "box 0 0 0 0\n"
+        f"{command}\n"
+        "select top cell\n"
+        f"gds write {name}.gds\n"
+        'puts "fuslc: layout written"\n'
+        "quit -noprompt\n")
+    run_magic(script.name, folder, [f"{name}.gds"])
+    return folder / f"{name}.gds"
+
+
 def make_mos_row(device, w, l, nf, kit_dir, klayout="klayout"):
     """Draw one row with Magic's generator and return its geometry."""
     kit_dir = Path(kit_dir)
     kit_dir.mkdir(parents=True, exist_ok=True)
     name = f"{device}_row_w{w:g}_l{l:g}_nf{nf}".replace(".", "p")
-    gds = kit_dir / f"{name}.gds"
     geometry_path = kit_dir / f"{name}.json"
     command = mos_row_tcl(device, "row", w, l, nf)
 
@@ -206,17 +224,8 @@ def make_mos_row(device, w, l, nf, kit_dir, klayout="klayout"):
         if data.get("command") == command:
             return MosRowGeometry.from_json(data)
 
-    script = kit_dir / f"{name}.tcl"
-    script.write_text(
-        f"load {name} -silent\n"
-        "box 0 0 0 0\n"
-        f"{command}\n"
-        "select top cell\n"
-        f"gds write {gds.name}\n"
-        'puts "fuslc: layout written"\n'
-        "quit -noprompt\n")
     geometry_path.unlink(missing_ok=True)
-    run_magic(script.name, kit_dir, [gds.name])
+    gds = generate_gds(command, name, kit_dir)
     run_klayout(ROW_SCRIPT, kit_dir / f"{name}.py",
                 {"gds": gds, "geometry_path": geometry_path, "command": command},
                 [geometry_path], klayout)

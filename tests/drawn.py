@@ -1,7 +1,7 @@
 import json
 
-from fuslc.kitcells import SHAPES, run_klayout
-from fuslc.layout import Rect, run_magic
+from fuslc.kitcells import SHAPES, generate_gds, run_klayout
+from fuslc.layout import Rect
 
 READ_SCRIPT = SHAPES + """
 layout = pya.Layout()
@@ -17,19 +17,10 @@ with open(result, "w") as handle:
 
 def generated_shapes(command, layers, folder):
     """Merged boxes of each layer of one kit generator call placed at the origin, in um."""
-    (folder / "draw.tcl").write_text(
-        "load probe -silent\n"
-        "box 0 0 0 0\n"
-        f"{command}\n"
-        "select top cell\n"
-        "gds write probe.gds\n"
-        'puts "fuslc: layout written"\n'
-        "quit -noprompt\n")
-    run_magic("draw.tcl", folder, ["probe.gds"])
+    gds = generate_gds(command, "probe", folder)
     result = folder / "probe.json"
     run_klayout(READ_SCRIPT, folder / "read.py",
-                {"gds": folder / "probe.gds", "layers": json.dumps(layers), "result": result},
-                [result])
+                {"gds": gds, "layers": json.dumps(layers), "result": result}, [result])
     return {name: [Rect(*(round(value, 4) for value in box)) for box in boxes]
             for name, boxes in json.loads(result.read_text()).items()}
 

@@ -3,9 +3,10 @@ import json
 import pytest
 
 from fuslc import ParameterError, ToolError
-from fuslc.cells.varactor import GATE_SPACE_UM, ROW_ENDS_UM, ROW_MARGIN_UM
+from fuslc.cells.varactor import ROW_MARGIN_UM
 from fuslc.layout import Rect
-from fuslc.kitcells import MosRowGeometry, NpnGeometry, make_mos_row, make_npn13g2
+from fuslc.kitcells import (GATE_SPACE_UM, ROW_ENDS_UM, MosRowGeometry, NpnGeometry, make_mos_row,
+                            make_npn13g2)
 
 
 def test_npn_geometry_from_the_kit_pcell(tmp_path):

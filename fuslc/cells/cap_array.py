@@ -17,6 +17,7 @@ BAR_WIDTH_UM = 2.1        # holds a TopVia1 row at any grid phase
 VIA_INSET_UM = 0.32       # TopVia1 area inside the bar, for TV1.d with the 0.1 um via border
 MAX_UNITS = 8             # rows and columns of the largest sign-off cell
 MAX_DUMMIES = 2
+HELD = " (the upper edge is the largest that a sign-off cell holds)"
 
 
 @dataclass(frozen=True)
@@ -44,15 +45,9 @@ class CapArray(Cell):
         centred = ", because the generator draws each unit about its centre"
         require_grid("w", self.w, CENTRED_GRID_UM, centred)
         require_grid("l", self.l, CENTRED_GRID_UM, centred)
-        require_int("rows", self.rows, 1)
-        require_int("columns", self.columns, 1)
-        require_int("dummies", self.dummies, 0)
-        largest = {"rows": (self.rows, MAX_UNITS), "columns": (self.columns, MAX_UNITS),
-                   "dummies": (self.dummies, MAX_DUMMIES)}
-        for name, (value, high) in largest.items():
-            if value > high:
-                raise ParameterError(f"{name} = {value} is more than {high}, the most that a "
-                                     f"sign-off cell holds")
+        require_int("rows", self.rows, 1, MAX_UNITS, HELD)
+        require_int("columns", self.columns, 1, MAX_UNITS, HELD)
+        require_int("dummies", self.dummies, 0, MAX_DUMMIES, HELD)
 
     @property
     def name(self):

@@ -2,13 +2,15 @@ import math
 from dataclasses import dataclass
 from fractions import Fraction
 
-from ..kit import (CENTRED_GRID_UM, GRID_UM, KIT, ParameterError, ToolError, require_grid, require_int,
-                   require_kit, require_range, um_token)
-from ..kitcells import make_mos_row, mos_row_tcl
+from ..kit import (CENTRED_GRID_UM, GRID_UM, KIT, LATCHUP_UM, MOS_W_MIN_UM, ROUNDING_UM,
+                   ParameterError, ToolError, require_grid, require_int, require_kit, require_range,
+                   um_token)
+from ..kitcells import (DUMMY_SPACE_UM, GATE_SPACE_UM, ROW_ENDS_UM, make_mos_row,
+                        mos_row_tcl)
 from ..layout import MagicScript, Rect
 from ..schematic import Port, Schematic
 from .base import Cell
-from .guard_ring import BOX_UM, ring_around
+from .guard_ring import require_ring_box, ring_around
 
 
 @dataclass(frozen=True)
@@ -34,7 +36,6 @@ DEVICES = {
 PATTERNS = {"interdigitated": "id", "common_centroid": "cc"}
 
 # PARAMETER RANGES
-W_MIN_UM = 0.30           # Cnt.a plus two Cnt.c, so no dogbone diffusion
 W_MAX_UM = 10.0           # model range, as for l
 L_MAX_UM = 10.0
 FINGERS = (2, 16)         # per unit, even so that every unit has its own drain columns
@@ -44,9 +45,6 @@ DUMMIES = (0, 4)
 PER_ROW = (1, 64)
 
 # GEOMETRY
-GATE_SPACE_UM = 0.38      # between the generator's gates
-ROW_ENDS_UM = 0.30        # row diffusion beyond nf gate pitches
-DUMMY_SPACE_UM = 0.07     # Gat.d
 DUMMY_AREA_UM2 = 0.1      # Gat.e with margin
 RING_GAP_UM = 0.6
 TRACK_WIDTH_UM = 0.3      # Metal2 under each row, one a net
@@ -75,8 +73,6 @@ POWER_BUS_WIDTH_UM = 3.0  # TopMetal1
 POWER_BUS_SPACE_UM = 1.64 # TM1.b
 TOP_VIA_INSET_UM = 0.32   # TV1.d less the via's own border
 TOP_VIA_ENCLOSURE_UM = 0.42
-LATCHUP_UM = 20.0
-ROUNDING_UM = 1e-6
 
 
 def interleave(counts):
@@ -179,8 +175,8 @@ class CurrentMirror(Cell):
             raise ParameterError(f"pattern {self.pattern!r} is not one of {sorted(PATTERNS)}")
         self.settle_numbers()
         require_range("finger width w (um)", self.w, (self.kind.w_min, W_MAX_UM))
-        if self.w < W_MIN_UM:
-            raise ParameterError(f"finger width w = {self.w} um is under {W_MIN_UM:g} um, the "
+        if self.w < MOS_W_MIN_UM:
+            raise ParameterError(f"finger width w = {self.w} um is under {MOS_W_MIN_UM:g} um, the "
                                  f"source-drain contact with its diffusion enclosure "
                                  f"(Cnt.a, Cnt.c)")
         require_range("finger length l (um)", self.l, (self.kind.l_min, L_MAX_UM))
@@ -208,11 +204,7 @@ class CurrentMirror(Cell):
         if self.pattern == "common_centroid":
             self.require_common_centroid()
         plan = self.plan(self.estimated_row)
-        for side, size in (("width", plan.box.width), ("height", plan.box.height)):
-            if size > BOX_UM[1]:
-                raise ParameterError(f"the guard ring's box {side} would be {size:.1f} um, more "
-                                     f"than the ring's {BOX_UM[1]:g} um; use more or fewer "
-                                     f"units a row")
+        require_ring_box(plan.box.width, plan.box.height, "use more or fewer units a row")
         reach = plan.latchup_reach()
         if reach > LATCHUP_UM + ROUNDING_UM:
             raise ParameterError(f"the diffusion reaches {reach:.2f} um from the guard ring, more "

@@ -1,3 +1,4 @@
+import math
 from dataclasses import dataclass
 
 from ..kit import GRID_UM, KIT, ParameterError, ToolError, require_grid, require_kit, require_range, um_token
@@ -135,12 +136,31 @@ class GuardRing(Cell):
         return self.outer.moved(x, y)
 
 
+def require_ring_box(width, height, advice, rounding=0.0):
+    """Refuse a cell whose guard ring box, estimated from its parameters, is over the ring's range.
+
+    A height of None is not checked, for a cell whose rows keep it far inside.
+    """
+    for side, size in (("width", width), ("height", height)):
+        if size is not None and size > BOX_UM[1] + rounding:
+            raise ParameterError(f"the guard ring box {side} would be {size:.2f} um, more than "
+                                 f"the {BOX_UM[1]:g} um that a guard ring accepts; {advice}")
+
+
 def ring_around(script, box, net, kind="substrate", instance="ring", **options):
-    """Place a guard ring whose inner edge is `box` and label its net; returns the ring."""
+    """Place a guard ring whose inner edge is `box` and label its net; returns the ring and its
+    outer edge in the parent.
+
+    A box under the ring's smallest is grown about its middle to that size.
+    """
     box = Rect(*(round(value, 4) for value in (box.x1, box.y1, box.x2, box.y2)))
+    spare_x = math.ceil(max(0.0, BOX_UM[0] - box.width) / (2 * GRID_UM) - 1e-6) * GRID_UM
+    spare_y = math.ceil(max(0.0, BOX_UM[0] - box.height) / (2 * GRID_UM) - 1e-6) * GRID_UM
+    box = Rect(*(round(value, 4) for value in (box.x1 - spare_x, box.y1 - spare_y,
+                                                box.x2 + spare_x, box.y2 + spare_y)))
     ring = GuardRing(width=round(box.width, 4), height=round(box.height, 4), kind=kind, **options)
-    ring.place(script, box.x1, box.y1, instance, net)
-    return ring
+    outer = ring.place(script, box.x1, box.y1, instance, net)
+    return ring, outer
 
 
 @dataclass(frozen=True)

@@ -5,7 +5,7 @@ from ..kitcells import NpnGeometry, make_npn13g2, npn13g2_name
 from ..layout import MagicScript, Rect
 from ..schematic import Port, Schematic
 from .base import Cell
-from .guard_ring import BOX_UM, ring_around
+from .guard_ring import require_ring_box, ring_around
 from .hbt_diff_pair import NPN_WIDTH_UM, tie_dummy
 
 RING_GAP_UM = 1.0       # device pSD to the ring's diffusion
@@ -52,9 +52,8 @@ class HbtCrossPair(Cell):
         device_width = NPN_WIDTH_UM[0] + NPN_WIDTH_UM[1] * (self.nx - 1)
         count = 2 * self.per_side + 2 * self.dummies
         length = count * device_width + (count - 1) * self.spacing + 2 * RING_GAP_UM
-        if length > BOX_UM[1]:
-            raise ParameterError(f"the row is {length:.2f} um inside its ring, longer than the "
-                                 f"{BOX_UM[1]:g} um that a guard ring accepts")
+        require_ring_box(length, None, "use fewer devices, a smaller Nx or spacing, or fewer "
+                         "dummies")
 
     @property
     def name(self):

@@ -5,7 +5,7 @@ from ..kitcells import make_npn13g2, npn13g2_name
 from ..layout import MagicScript, Rect
 from ..schematic import Port, Schematic
 from .base import Cell
-from .guard_ring import BOX_UM, ring_around
+from .guard_ring import BOX_UM, require_ring_box, ring_around
 
 RING_GAP_UM = 1.0           # device outline to the ring's diffusion
 TRACK_WIDTH_UM = 0.6        # Metal3 collector and base tracks
@@ -73,10 +73,8 @@ class HbtDiffPair(Cell):
         if self.pattern == "cc" and self.per_side % 2:
             raise ParameterError(f"a common-centroid row needs an even number of devices a side, "
                                  f"not {self.per_side}")
-        length = self.row_length() + 2 * RING_GAP_UM
-        if length > BOX_UM[1]:
-            raise ParameterError(f"the row is {length:.2f} um inside its ring, longer than the "
-                                 f"{BOX_UM[1]:g} um that a guard ring accepts")
+        require_ring_box(self.row_length() + 2 * RING_GAP_UM, None,
+                         "use fewer devices, a smaller Nx or fewer dummies")
 
     def row_length(self, device_width=None):
         if device_width is None:

@@ -1,13 +1,12 @@
-import math
 from dataclasses import dataclass
 
 from ..kit import (CENTRED_GRID_UM, KIT, ParameterError, require_grid, require_int, require_kit,
-                   um_token)
+                   require_range, um_token)
 from ..kitcells import run_klayout
 from ..layout import MagicScript, Rect
 from ..schematic import Port, Schematic
 from .base import Cell
-from .guard_ring import BOX_UM, ring_around
+from .guard_ring import ring_around
 
 DEVICE = "rppd"
 W_MIN_UM = 0.5            # Rppd.a, the kit's smallest rppd width
@@ -17,6 +16,7 @@ L_MAX_UM = 100.0
 MAX_SEGMENTS = 32
 MAX_DUMMIES = 2
 CONNECTIONS = ("series", "parallel")
+HELD = " (the upper edge is the largest that a sign-off cell holds)"
 
 # GENERATOR GEOMETRY
 # The generator puts the poly's lower left corner at the placement point.
@@ -69,15 +69,10 @@ class ResArray(Cell):
         if self.l < L_MIN_UM:
             raise ParameterError(f"l = {self.l} um is under {L_MIN_UM:g} um, the shortest "
                                  f"SalBlock over rppd (Rppd.e)")
-        require_int("segments", self.segments, 1)
-        require_int("dummies", self.dummies, 0)
-        largest = {"w": (self.w, W_MAX_UM), "l": (self.l, L_MAX_UM),
-                   "segments": (self.segments, MAX_SEGMENTS),
-                   "dummies": (self.dummies, MAX_DUMMIES)}
-        for name, (value, high) in largest.items():
-            if value > high:
-                raise ParameterError(f"{name} = {value} is more than {high:g}, the most that a "
-                                     f"sign-off cell holds")
+        require_range("w", self.w, (W_MIN_UM, W_MAX_UM), HELD)
+        require_range("l", self.l, (L_MIN_UM, L_MAX_UM), HELD)
+        require_int("segments", self.segments, 1, MAX_SEGMENTS, HELD)
+        require_int("dummies", self.dummies, 0, MAX_DUMMIES, HELD)
         centred = ", because the generator draws each segment about its centre"
         require_grid("w", self.w, CENTRED_GRID_UM, centred)
         require_grid("l", self.l, CENTRED_GRID_UM, centred)
@@ -172,13 +167,7 @@ class ResArray(Cell):
         inner = self.extblock().union(Rect(self.poly(0).x1, low_y,
                                            self.poly(self.count - 1).x2, high_y))
         script.comment("GUARD RING")
-        box = inner.grown(RING_GAP_UM)
-        # The guard ring's smallest box is 2.5 um a side, so a one-segment array is padded to it
-        spare_x = math.ceil(max(0.0, BOX_UM[0] - box.width) / 0.01 - 1e-6) * 0.005
-        spare_y = math.ceil(max(0.0, BOX_UM[0] - box.height) / 0.01 - 1e-6) * 0.005
-        box = Rect(box.x1 - spare_x, box.y1 - spare_y, box.x2 + spare_x, box.y2 + spare_y)
-        ring = ring_around(script, box, "SUB")
-        outer = ring.outer.moved(round(box.x1, 4), round(box.y1, 4))
+        ring, outer = ring_around(script, inner.grown(RING_GAP_UM), "SUB")
 
         # Dummies run to the middle of the ring's contact strip at both ends.
         script.comment("DUMMY TIES")

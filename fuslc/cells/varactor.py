@@ -1,21 +1,19 @@
 import math
 from dataclasses import dataclass
 
-from ..kit import (CENTRED_GRID_UM, KIT, LV_NMOS_L_UM, LV_NMOS_W_UM, ParameterError, ToolError,
-                   require_grid, require_int, require_kit, require_range, um_token)
-from ..kitcells import make_mos_row, mos_row_tcl
+from ..kit import (CENTRED_GRID_UM, KIT, LATCHUP_UM, LV_NMOS_L_UM, LV_NMOS_W_UM, MOS_W_MIN_UM,
+                   ROUNDING_UM, ParameterError, ToolError, require_grid, require_int, require_kit,
+                   require_range, um_token)
+from ..kitcells import (DUMMY_SPACE_UM, GATE_SPACE_UM, ROW_ENDS_UM, make_mos_row,
+                        mos_row_tcl)
 from ..layout import MagicScript, Rect
 from ..schematic import Port, Schematic
 from .base import Cell
-from .guard_ring import BOX_UM, ring_around
+from .guard_ring import require_ring_box, ring_around
 
 DEVICE = "sg13_lv_nmos"
-W_MIN_UM = 0.30           # Cnt.a plus two Cnt.c, so no dogbone diffusion
 ROW_GAP_UM = 0.6          # between generated rows, with the source-drain bar in it
-GATE_SPACE_UM = 0.38      # between the generator's gates
-ROW_ENDS_UM = 0.30        # row diffusion beyond nf gate pitches
 ROW_MARGIN_UM = 0.55      # generated row height beyond w
-DUMMY_SPACE_UM = 0.07     # dummy poly to the row's diffusion (Gat.d)
 BUS_WIDTH_UM = 0.6        # Metal3 gate and tuning buses
 BUS_GAP_UM = 0.5          # row to bus
 RING_GAP_UM = 0.6
@@ -23,8 +21,6 @@ BAR_WIDTH_UM = 0.3        # Metal1 bar below each row that joins its sources and
 BAR_PAD_UM = 0.1          # tuning bus pad beyond the bar
 GATE_PAD_UM = 0.2         # gate bus pad beyond the gate strap
 VIA_INSET_UM = 0.06       # via area inside its metals, for the endcap rules
-LATCHUP_UM = 20.0         # LU.b, diffusion to the nearest substrate tie
-ROUNDING_UM = 1e-6        # float noise on a reach of exactly LATCHUP_UM
 
 
 @dataclass(frozen=True)
@@ -49,8 +45,8 @@ class VaractorArray(Cell):
         self.settle_numbers()
         require_range("finger width w (um)", self.w, LV_NMOS_W_UM)
         require_range("finger length l (um)", self.l, LV_NMOS_L_UM)
-        if self.w < W_MIN_UM:
-            raise ParameterError(f"finger width w = {self.w} um is under {W_MIN_UM:g} um, the "
+        if self.w < MOS_W_MIN_UM:
+            raise ParameterError(f"finger width w = {self.w} um is under {MOS_W_MIN_UM:g} um, the "
                                  f"source-drain contact with its diffusion enclosure "
                                  f"(Cnt.a, Cnt.c)")
         centred = ", because the generator draws each finger about its centre"
@@ -61,11 +57,7 @@ class VaractorArray(Cell):
         require_int("fingers per row", self.per_row, 1, 64)
         if self.fingers > self.per_row and self.fingers % self.per_row:
             raise ParameterError(f"{self.fingers} fingers do not fill rows of {self.per_row}")
-        width, height = self.ring_box()
-        if max(width, height) > BOX_UM[1] + ROUNDING_UM:
-            raise ParameterError(f"the array needs a guard ring box of {width:.2f} um by "
-                                 f"{height:.2f} um, more than the {BOX_UM[1]:g} um that a guard "
-                                 f"ring accepts; use fewer fingers a row")
+        require_ring_box(*self.ring_box(), "use fewer fingers a row", ROUNDING_UM)
         reach = self.latchup_reach()
         if reach > LATCHUP_UM + ROUNDING_UM:
             raise ParameterError(f"the middle of the array lies {reach:.2f} um from its substrate "

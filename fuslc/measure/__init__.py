@@ -1,9 +1,27 @@
+import math
 import sys
 from pathlib import Path
 
 
 class MeasureError(ValueError):
     pass
+
+
+def single_row(text, width, expected):
+    """The numbers of the one row that a bench's `wrdata` wrote, all finite."""
+    rows = [line.split() for line in text.splitlines() if line.strip()]
+    if len(rows) != 1:
+        raise MeasureError(f"{len(rows)} rows, expected {expected}")
+    fields = rows[0]
+    if len(fields) != width:
+        raise MeasureError(f"{len(fields)} fields, expected {width}: {' '.join(fields)}")
+    try:
+        values = [float(v) for v in fields]
+    except ValueError:
+        raise MeasureError(f"not a number: {' '.join(fields)}") from None
+    if not all(math.isfinite(v) for v in values):
+        raise MeasureError(f"not finite: {' '.join(fields)}")
+    return values
 
 
 def run(bench, argv, measure):

@@ -1,7 +1,7 @@
 import math
 import sys
 
-from . import MeasureError, run
+from . import MeasureError, run, single_row
 
 FREQUENCY = 60e9
 COLUMNS = ("c2", "couple")     # admittances written by the bench, in this order
@@ -9,19 +9,7 @@ COLUMNS = ("c2", "couple")     # admittances written by the bench, in this order
 
 def read_admittances(text, columns=COLUMNS):
     """The single row of the bench's `wrdata`: frequency, then each admittance (re, im)."""
-    rows = [line.split() for line in text.splitlines() if line.strip()]
-    if len(rows) != 1:
-        raise MeasureError(f"{len(rows)} rows, expected one at {FREQUENCY:g} Hz")
-    fields = rows[0]
-    width = 1 + 2 * len(columns)
-    if len(fields) != width:
-        raise MeasureError(f"{len(fields)} fields, expected {width}: {' '.join(fields)}")
-    try:
-        values = [float(v) for v in fields]
-    except ValueError:
-        raise MeasureError(f"not a number: {' '.join(fields)}") from None
-    if not all(math.isfinite(v) for v in values):
-        raise MeasureError(f"not finite: {' '.join(fields)}")
+    values = single_row(text, 1 + 2 * len(columns), f"one at {FREQUENCY:g} Hz")
     if abs(values[0] / FREQUENCY - 1) > 1e-6:
         raise MeasureError(f"frequency {values[0]:g} Hz, expected {FREQUENCY:g}")
     return {column: (values[1 + 2 * index], values[2 + 2 * index])

@@ -1,26 +1,13 @@
-import math
 import sys
 
-from . import MeasureError, run
+from . import MeasureError, run, single_row
 
 COLUMNS = ("left", "right")     # currents written by the bench, in this order
 
 
 def read_currents(text, columns=COLUMNS):
     """The single row of the bench's `wrdata`: the voltage across both arrays, then each current."""
-    rows = [line.split() for line in text.splitlines() if line.strip()]
-    if len(rows) != 1:
-        raise MeasureError(f"{len(rows)} rows, expected one operating point")
-    fields = rows[0]
-    width = 1 + len(columns)
-    if len(fields) != width:
-        raise MeasureError(f"{len(fields)} fields, expected {width}: {' '.join(fields)}")
-    try:
-        values = [float(v) for v in fields]
-    except ValueError:
-        raise MeasureError(f"not a number: {' '.join(fields)}") from None
-    if not all(math.isfinite(v) for v in values):
-        raise MeasureError(f"not finite: {' '.join(fields)}")
+    values = single_row(text, 1 + len(columns), "one operating point")
     voltage, currents = values[0], values[1:]
     if voltage <= 0:
         raise MeasureError(f"voltage {voltage} V across the arrays")

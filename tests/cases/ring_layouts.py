@@ -43,15 +43,20 @@ def npn(drawing):
     return cell
 
 
+def tie_frame(drawing, cell):
+    """A closed substrate tie frame around an npn's 1 um by 2 um TRANS at the origin."""
+    for side in [(-1.0, -1.0, 2.0, -0.6), (-1.0, 2.6, 2.0, 3.0),
+                 (-1.0, -0.6, -0.6, 2.6), (1.6, -0.6, 2.0, 2.6)]:
+        drawing.box(cell, "activ", *side)
+        drawing.box(cell, "psd", *side)
+
+
 def tied_npn(drawing):
-    """An npn that carries its own closed substrate tie frame, as the kit's npn13G2 cell does."""
+    """An npn cell placed inside a closed substrate tie frame drawn one level above it."""
     cell = drawing.cell("tied_npn")
     if cell.is_empty():
         drawing.place(cell, npn(drawing), "device", 0, 0)
-        for side in [(-1.0, -1.0, 2.0, -0.6), (-1.0, 2.6, 2.0, 3.0),
-                     (-1.0, -0.6, -0.6, 2.6), (1.6, -0.6, 2.0, 2.6)]:
-            drawing.box(cell, "activ", *side)
-            drawing.box(cell, "psd", *side)
+        tie_frame(drawing, cell)
     return cell
 
 
@@ -61,10 +66,7 @@ def framed_npn(drawing):
     if cell.is_empty():
         drawing.box(cell, "trans", 0, 0, 1, 2)
         drawing.box(cell, "emwind", 0.4, 0.5, 0.6, 1.5)
-        for side in [(-1.0, -1.0, 2.0, -0.6), (-1.0, 2.6, 2.0, 3.0),
-                     (-1.0, -0.6, -0.6, 2.6), (1.6, -0.6, 2.0, 2.6)]:
-            drawing.box(cell, "activ", *side)
-            drawing.box(cell, "psd", *side)
+        tie_frame(drawing, cell)
     return cell
 
 
