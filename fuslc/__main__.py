@@ -36,12 +36,22 @@ def main(argv=None):
             if not args.cells:
                 shutil.rmtree(Path(args.out, "xschem"), ignore_errors=True)
 
-            # Kit devices first, one at a time, so parallel cells never draw the same one.
+            # A cell that places our own cells is built after them, with them.
+            stages = [[], []]
             for cell in chosen:
-                cell.layout(Path(args.out, "kit").resolve())
-            with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
-                for path in pool.map(lambda cell: cell.build(args.out), chosen):
-                    print(f"built {path}")
+                for child in cell.children():
+                    if child not in stages[0] and child not in chosen:
+                        stages[0].append(child)
+                stages[1 if cell.children() else 0].append(cell)
+
+            for stage in stages:
+                # Kit devices first, one at a time, so parallel cells never draw the same one.
+                for cell in stage:
+                    if not cell.children():
+                        cell.layout(Path(args.out, "kit").resolve())
+                with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+                    for path in pool.map(lambda cell: cell.build(args.out), stage):
+                        print(f"built {path}")
     except (ParameterError, ToolError) as error:
         print(f"fuslc: {error}", file=sys.stderr)
         return 1

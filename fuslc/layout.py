@@ -81,6 +81,7 @@ class MagicScript:
         self.lines = []
         self.gds_inputs = []
         self.shapes = []        # (layer, Rect) in paint order
+        self.labels = []        # (text, Rect, layer)
         self.children = {}      # cell name to the script that draws it
 
     def comment(self, text):
@@ -117,6 +118,7 @@ class MagicScript:
         self.lines.append(command)
 
     def label(self, text, rect, layer):
+        self.labels.append((text, rect, layer))
         self.lines.append(f"box {rect.tcl()}")
         self.lines.append(f"label {text} c {layer}")
 

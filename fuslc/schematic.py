@@ -96,10 +96,12 @@ def symbol_text(ports, note, cell_type="subcircuit"):
 
 @dataclass
 class Device:
-    symbol: str          # kit symbol name, e.g. npn13G2
+    symbol: str          # kit symbol name, e.g. npn13G2, or one of our cells
     name: str
     nets: dict           # symbol pin to net
     properties: dict
+    reference: str = ""  # symbol path as the schematic names it
+    pins: dict = None    # pin name to pin centre
 
 
 @dataclass
@@ -108,12 +110,21 @@ class Schematic:
     note: str
     devices: list = field(default_factory=list)
     columns: int = 8
+    pitch: tuple = (200, 160)   # device spacing, x and y
 
     def add(self, symbol, name, nets, properties):
         pins = kit_symbol_pins(symbol)
         if set(nets) != set(pins):
             raise ValueError(f"{name}: nets for {sorted(nets)} but {symbol} has {sorted(pins)}")
-        self.devices.append(Device(symbol, name, dict(nets), dict(properties)))
+        self.devices.append(Device(symbol, name, dict(nets), dict(properties),
+                                   f"sg13g2_pr/{symbol}.sym", pins))
+
+    def add_cell(self, cell, name, nets):
+        """An instance of one of our own cells, by its generated symbol."""
+        pins = symbol_pins(cell.symbol())
+        if set(nets) != set(pins):
+            raise ValueError(f"{name}: nets for {sorted(nets)} but {cell.name} has {sorted(pins)}")
+        self.devices.append(Device(cell.name, name, dict(nets), {}, f"{cell.name}.sym", pins))
 
     def text(self):
         lines = [XSCHEM_HEADER.format(note=self.note).rstrip("\n"),
@@ -124,12 +135,12 @@ class Schematic:
                          f"{{name=p{row + 1} lab={port.name}}}")
         label = 0
         for index, device in enumerate(self.devices):
-            x = 200 * (index % self.columns)
-            y = 160 * (index // self.columns)
+            x = self.pitch[0] * (index % self.columns)
+            y = self.pitch[1] * (index // self.columns)
             values = {"name": device.name}
             values.update(device.properties)
-            lines.append(f"C {{sg13g2_pr/{device.symbol}.sym}} {x} {y} 0 0 {{{attributes(values)}}}")
-            pins = kit_symbol_pins(device.symbol)
+            lines.append(f"C {{{device.reference}}} {x} {y} 0 0 {{{attributes(values)}}}")
+            pins = device.pins
             for pin, net in device.nets.items():
                 label += 1
                 px, py = pins[pin]
@@ -176,6 +187,18 @@ def subckt_ports(spice_text, cell):
     if not match:
         raise ValueError(f"no .subckt {cell}")
     return [token for token in match.group(1).split() if "=" not in token]
+
+
+def symbol_pins(symbol):
+    """Pin name to pin centre of a symbol that we generate."""
+    pins = {}
+    for line in symbol.splitlines():
+        match = PIN_PATTERN.match(line)
+        if match:
+            x1, y1, x2, y2 = (float(v) for v in match.groups()[:4])
+            name = dict(re.findall(r"(\w+)=(\S+)", match.group(5)))["name"]
+            pins[name] = ((x1 + x2) / 2, (y1 + y2) / 2)
+    return pins
 
 
 def symbol_ports(symbol):

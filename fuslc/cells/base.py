@@ -25,6 +25,14 @@ class Cell:
     def layout(self, kit_dir):
         raise NotImplementedError
 
+    def children(self):
+        """Our own cells that this one places, which must be built before it."""
+        return ()
+
+    def coil_cuts(self):
+        """(coil cell, [Rect]) boxes that split each inductor winding for our own extraction."""
+        return []
+
     def settle_numbers(self):
         """Hold every float field to a finite number stored as a float.
 
@@ -67,8 +75,11 @@ class Cell:
             (build_dir / folder).mkdir(parents=True, exist_ok=True)
 
         script = self.layout(build_dir / "kit")
+        for child in self.children():
+            child.write_views(build_dir / "xschem")
         _, schematic = self.write_views(build_dir / "xschem")
-        netlist(schematic, build_dir / "spice")
+        search = [build_dir / "xschem"] if self.children() else []
+        netlist(schematic, build_dir / "spice", search_path=search)
 
         tcl = build_dir / "tcl" / f"{self.name}.tcl"
         tcl.write_text(script.text(build_dir / "mag", build_dir / "gds" / f"{self.name}.gds"))

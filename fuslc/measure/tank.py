@@ -1,0 +1,74 @@
+import math
+import sys
+
+from . import MeasureError, run
+
+
+def read_impedance(text):
+    """Rows of the bench's `wrdata`: frequency, then the differential impedance (re, im)."""
+    rows = []
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip():
+            continue
+        fields = line.split()
+        if len(fields) != 3:
+            raise MeasureError(f"line {number}: {len(fields)} fields, expected 3: {line!r}")
+        try:
+            values = [float(v) for v in fields]
+        except ValueError:
+            raise MeasureError(f"line {number}: not a number: {line!r}") from None
+        if not all(math.isfinite(v) for v in values):
+            raise MeasureError(f"line {number}: not finite: {line!r}")
+        rows.append(tuple(values))
+    if len(rows) < 3:
+        raise MeasureError(f"{len(rows)} frequencies, too few for a resonance")
+    if any(later[0] <= earlier[0] for earlier, later in zip(rows, rows[1:])):
+        raise MeasureError("frequencies do not rise")
+    return rows
+
+
+def crossing(x1, y1, x2, y2, level):
+    return x1 + (level - y1) * (x2 - x1) / (y2 - y1)
+
+
+def resonance(rows):
+    """Frequency where the reactance turns from inductive to capacitive, and the tank's Q.
+
+    Q is the resonance over the bandwidth between the two frequencies where |Z| falls to
+    1/sqrt(2) of its value at resonance.
+    """
+    turns = [index for index in range(len(rows) - 1)
+             if rows[index][2] > 0 >= rows[index + 1][2]]
+    if len(turns) != 1:
+        raise MeasureError(f"{len(turns)} resonances in the sweep, expected one")
+    index = turns[0]
+    (f1, r1, x1), (f2, r2, x2) = rows[index], rows[index + 1]
+    f0 = crossing(f1, x1, f2, x2, 0.0)
+    resistance = r1 + (r2 - r1) * (f0 - f1) / (f2 - f1)
+    if resistance <= 0:
+        raise MeasureError(f"no loss at resonance ({resistance} Ohm)")
+
+    half_power = resistance / math.sqrt(2)
+    magnitude = [(f, math.hypot(r, x)) for f, r, x in rows]
+    lower = upper = None
+    for position in range(index, 0, -1):
+        (fa, za), (fb, zb) = magnitude[position - 1], magnitude[position]
+        if za <= half_power < zb:
+            lower = crossing(fa, za, fb, zb, half_power)
+            break
+    for position in range(index + 1, len(magnitude) - 1):
+        (fa, za), (fb, zb) = magnitude[position], magnitude[position + 1]
+        if za > half_power >= zb:
+            upper = crossing(fa, za, fb, zb, half_power)
+            break
+    if lower is None or upper is None:
+        raise MeasureError("the sweep does not hold both half-power frequencies")
+    return {"f0_ghz": f0 / 1e9, "q": f0 / (upper - lower), "rp_ohm": resistance}
+
+
+def main(argv=None):
+    return run("tank", argv, lambda text: resonance(read_impedance(text)))
+
+
+if __name__ == "__main__":
+    sys.exit(main())
