@@ -18,8 +18,10 @@ $(PY): pyproject.toml
 $(HOME)/.xschem:
 	mkdir -p $@
 
+# Our own extraction for every [[cell]] whose extracted netlist lies in build/own
 build: $(PY) $(HOME)/.xschem
 	$(PY) -m fuslc build --jobs $(JOBS)
+	$(PY) -m fuslc.extract --config signoff/primitives.toml
 
 views: $(PY)
 	$(PY) -m fuslc views --out xschem

@@ -156,15 +156,16 @@ class MagicScript:
         )
 
 
-def magic_faults(log):
+def magic_faults(log, patterns=MAGIC_FAULTS):
     found = []
     for line in log.splitlines():
-        if any(pattern.search(line) for pattern in MAGIC_FAULTS):
+        if any(pattern.search(line) for pattern in patterns):
             found.append(line.strip())
     return found
 
 
-def run_magic(script, workdir, outputs, log_path=None, magic="magic"):
+def run_magic(script, workdir, outputs, log_path=None, magic="magic", done=DONE_MARK,
+              patterns=MAGIC_FAULTS):
     """Run Magic on a Tcl file and raise unless it ran to the end and wrote every output."""
     if shutil.which(magic) is None:
         raise ToolError(f"{magic} is not on PATH")
@@ -178,10 +179,10 @@ def run_magic(script, workdir, outputs, log_path=None, magic="magic"):
     log = result.stdout + result.stderr
     if log_path is not None:
         Path(log_path).write_text(log)
-    faults = magic_faults(log)
+    faults = magic_faults(log, patterns)
     if result.returncode != 0:
         faults.append(f"magic exited {result.returncode}")
-    if DONE_MARK not in log:
+    if done not in log:
         faults.append("the script did not run to its end")
     for output in outputs:
         if not Path(workdir, output).is_file():

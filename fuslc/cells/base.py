@@ -25,6 +25,11 @@ class Cell:
     def layout(self, kit_dir):
         raise NotImplementedError
 
+    def coil_cuts(self):
+        """(coil cell name, [Rect]) pairs: TopMetal2 boxes, in the coil cell's own coordinates,
+        that split each winding into its LA, LB and tap parts for our own extraction."""
+        return []
+
     def settle_numbers(self):
         """Hold every float field to a finite number stored as a float.
 
