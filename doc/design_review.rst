@@ -32,9 +32,9 @@ First review of the plan
      - The schematic writes one device per finger, the form Magic extracts, and the tank study
        uses that form. The varactor bench compares an extracted unit with its schematic at
        60 GHz (C and Q within 5 %).
-     - The one-device-a-finger schematic is built (tests/test_cells.py). The 5 % compare needs
-       our own extraction with rfmode = 1 and is not built yet. QVCO tune after extraction is
-       not built yet.
+     - The one-device-a-finger schematic is built (tests/test_cells.py). Our own extraction
+       keeps rfmode = 1, and the 5 % compare of its finger with the schematic fails and is a
+       listed miss (tests/test_extract.py). QVCO tune after extraction is not built yet.
    * - 2
      - CI on 2 cores. 256 single-finger varactors with 12 HBTs and 1,500 capacitors took 44.9 s
        per ns of transient (10.7 s with 64 devices). At 3 ns or more per tuning point, 45 tune
@@ -98,7 +98,9 @@ First review of the plan
      - medium
      - Every probed net is labelled in the top cell with its flattened schematic name, and a test
        checks that each probe name of each bench exists in the extracted netlist.
-     - Not built yet (our own extraction, probe-name test).
+     - Our own extraction names every port and inductor net from its top cell label, and the
+       probe-name test runs on every bench whose cell uses it and on a hand-made bench
+       (tests/test_extract.py). QVCO tune is not built yet.
    * - 9
      - VB follows VCC, so supply pushing is about half of KVCO, 1.7 GHz/V to 4.5 GHz/V. With
        100 nV/rtHz from the LDO this alone gives -78 to -70 dBc/Hz at 1 MHz against the
@@ -208,7 +210,8 @@ extracted netlists of the varactor runs show to be untrue, and rows 16 and 17 re
      - Already handled in the sign-off's extraction, whose netlists give ``nx=2`` and ``nx=1``
        for the two pairs (``signoff extract`` at commit ff4b1c5). Our own extraction, which
        comes with the inductor, must carry Nx the same way.
-     - Sign-off LVS of the pairs. Not built yet for our own extraction.
+     - Sign-off LVS of the pairs. Our own extraction gives the sign-off's npn13G2 lines for
+       three pairs (tests/test_extract.py).
    * - 16
      - The extraction drops rfmode = 1, so the varactor rows would be measured without gate
        resistance and q_min would read 13.5 where the RF model gives about 4.5.

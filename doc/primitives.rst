@@ -624,8 +624,189 @@ capacitance is lossless, which raises the Q. For the 64-finger array the extract
 are both 23 % below the schematic.
 
 The tank study must therefore take the varactor from the extracted form, not from the schematic.
-The compare within 5 % stays open until our own extraction exists, and is listed under
-``scope:primitive:inductor`` in signoff/pending.
+Our own extraction (below) gives the finger exactly the sign-off's figures, so the compare within
+5 % fails there for the same reason. It is kept as a listed miss
+(``tests/test_extract.py::test_extracted_finger_matches_its_schematic``), because pre_layout = 0
+moves the overlap capacitance out of the gate resistance's path.
+
+Own extraction
+--------------
+
+A cell that holds an inductor cannot use the sign-off's extraction, because Magic does not
+extract the kit's inductor. The sign-off then simulates a netlist that we write, named in the
+cell's ``[[cell]]`` entry as ``extracted = "build/own/CELL.spice"``. ``make build`` writes every
+such netlist after the views, reading the list from signoff/primitives.toml, and
+``.venv/bin/python -m fuslc.extract --out build/own CELL ...`` writes chosen sign-off cells.
+The step runs on every sign-off cell, not only on those with an inductor.
+
+For one cell the step does the following.
+
+- KLayout reads build/gds/CELL.gds, drops every text below the top cell and the prBoundary layer,
+  and flattens everything except the coil cells that ``Cell.coil_cuts()`` names. Magic builds an
+  rppd from its body and the EXTBlock that is added over it in another cell, and it joins such
+  layers only within one cell, so it must read a flat layout. It also reports a second
+  prBoundary shape in one cell as a read error.
+- Magic reads that layout and erases TopMetal2 in each cut box inside its coil cell, so that the
+  winding falls into its LA, LB and tap parts. It then flattens the top cell, labels each npn13G2
+  emitter window and extracts. Nothing is saved, so the cut never reaches a file that another
+  step reads.
+- The ext2spice netlist is read line by line, mended, held against the schematic netlist
+  build/spice/CELL.spice and written as one flat ``.subckt CELL`` with the schematic's ports.
+
+.. list-table:: Magic settings
+   :header-rows: 1
+
+   * - setting
+     - reason
+   * - ``extract no resistance``
+     - parasitics "c", as the sign-off extracts the cells that we compare with; Magic's
+       resistance extraction can fail on varactors and on cells with no MOS
+   * - ``extract do capacitance``, ``extract do coupling``
+     - capacitance to the substrate and between nets
+   * - ``extract do aliases``
+     - the .ext file keeps every label of a node, so each label can be traced to the name that
+       ext2spice writes
+   * - ``ext2spice cthresh 0``
+     - no capacitor is dropped as small; a large array is many small couplings, and the
+       sign-off asks for at least half of Magic's capacitance
+   * - ``ext2spice merge none``
+     - every varactor finger stays its own device, as the schematic writes it
+   * - ``ext2spice hierarchy off``, ``subcircuit top on``, ``format ngspice``
+     - one flat subcircuit
+
+Mends
+~~~~~
+
+The sign-off makes these mends only in its own extraction, so we make them here.
+
+- npn13G2. Magic takes one emitter window of the device as its emitter, on a layer (gec) that
+  the kit's technology file does not connect to Metal1. The emitter is left unconnected, the
+  other windows are not counted, and le and we come out as 70 nm and 0.9 um, the window's sides
+  exchanged (design review row 15). We place a label on gec and one on Metal1 at each emitter
+  window before extraction. The emitter becomes the Metal1 net over the windows of that
+  npn13G2 cell, which must be one net, and Nx becomes the number of windows. le and we are
+  dropped, as the schematic leaves them, because the kit's model reads only Nx. A device with
+  another le or we is refused.
+- sg13 MOS. Every device gets pre_layout = 0, so that the model leaves out the overlap and
+  fringe capacitance which Magic's wiring already holds.
+- Varactor fingers. rfmode is taken from the schematic. Each extracted MOS belongs to a group
+  of model, finger width and length, and takes rfmode = 1 when the schematic's devices of that
+  group carry it. A group whose schematic devices carry both values fails.
+- Inductors. Their lines are copied from the schematic netlist, which is flattened with the
+  sign-off's naming (x1/n becomes x1_n), and pre_layout = 0 is appended. An inductor with
+  ``m=`` fails.
+- Names. Every port and every net of an inductor line takes its schematic name from a label in
+  the top cell. A device that matches exactly one schematic device in model, size and nets keeps
+  that device's name (``XQ1_1``), and the others keep Magic's. A substrate with no tie and no
+  port is node 0. A net that reaches no device and no port, such as a dummy poly stripe, gets
+  1e15 Ohm to node 0, so that ngspice finds a DC path.
+
+Every fault stops the step with a message, and no netlist is left behind.
+
+.. list-table:: Faults
+   :header-rows: 1
+
+   * - fault
+     - message names
+   * - no GDS, no schematic netlist, a GDS that KLayout cannot read
+     - the file
+   * - Magic not on PATH, an error in its log, no end mark, no .ext or netlist written
+     - the tool and the log line
+   * - a device line or capacitor line that does not parse, a model we do not know
+     - the line
+   * - an npn13G2 whose emitter windows lie on two nets or on none
+     - the device
+   * - devices of a model and size counted differently from the schematic (MOS by finger)
+     - model, size and both counts
+   * - a port or inductor net with no label, two such nets joined, one net on two pieces
+     - the net
+
+Results
+~~~~~~~
+
+Our netlists were held against ``signoff extract signoff/primitives.toml CELL`` by
+tests/test_extract.py at commit 0c0ae4c (``.venv/bin/python -m pytest -s tests/test_extract.py``).
+The varactor cells were simulated with the kit's tt models at 60 GHz, one ngspice thread, gates
+at 1.04 V and T set for a gate-to-channel voltage of +0.9 V and -0.9 V, as benches/varactor.sp
+does. The test asks for C and Q within 2 %, and both netlists gave the same figures to the
+printed digits.
+
+.. list-table:: Own extraction against the sign-off's, tt, 60 GHz
+   :header-rows: 1
+
+   * - cell
+     - gate-to-channel V
+     - C, own (fF)
+     - C, sign-off (fF)
+     - Q, own
+     - Q, sign-off
+   * - ``varactor_w2_l013_f1_d1_r16``
+     - +0.9
+     - 4.038
+     - 4.038
+     - 9.22
+     - 9.22
+   * - ``varactor_w2_l013_f1_d1_r16``
+     - -0.9
+     - 2.143
+     - 2.143
+     - 26.27
+     - 26.27
+   * - ``varactor_w1p9_l1_f8_d0_r8``
+     - +0.9
+     - 75.76
+     - 75.76
+     - 1.08
+     - 1.08
+   * - ``varactor_w1p9_l1_f8_d0_r8``
+     - -0.9
+     - 20.30
+     - 20.30
+     - 2.52
+     - 2.52
+
+- The same test drops rfmode from our finger, and that netlist must fall outside the 2 % band,
+  so the compare can see a missing gate resistance.
+- The npn13G2 lines of ``hbt_xpair_nx2_n1_s0``, ``hbt_xpair_nx10_n4_s0`` and
+  ``hbt_dpair_nx1_n1_side_d0`` equal the sign-off's in model, terminal nets, Nx, le and we.
+- A scratch run at commit 0c0ae4c put all 70 sign-off cells through the step and through
+  ``signoff extract``. Every cell extracted without a fault. The device lines agreed, except that
+  the sign-off's MIM lines name inner nets of its "rc" extraction, and the total wiring
+  capacitance agreed within 0.1 % (largest in the HBT cells). That run was a script outside the
+  repository and is not a test.
+- A scratch copy of signoff/primitives.toml under build/ named our netlist as the extracted
+  form of ``varactor_w2_l013_f1_d1_r16``. ``signoff run SCRATCH --only lvs,pex`` at commit
+  0c0ae4c passed both checks for it ("1 devices and 3 ports match", "1.984 fF and 2 resistors of
+  wiring" in its own copy of our netlist), and ``signoff sim SCRATCH varactor --corner tt`` gave
+  the unit figures of the run without our netlist (unit_c_max_ff 4.0381, unit_c_min_ff 2.1426,
+  unit_q_min 7.9268).
+
+The inductor path was run on hand-made layouts only, because no sign-off cell holds an inductor
+yet. tests/cases/coil_layouts.py writes a 30 um TopMetal2 loop, open at the bottom, in a coil
+cell with its leads, a substrate tie and labels in the top cell, and a second loop with a tap at
+the top. One cut splits the first loop into LA and LB, and two cuts split the second into LA, LB
+and the tap net ``x1_C``. The inductor lines come out with pre_layout = 0, and an uncut loop or a
+missing LB label fails. A probe check (``fuslc.extract.missing_probes``) reads every ``v()`` and
+``i()`` of a bench into an instance of a cell with its own netlist and looks the flattened name
+up there. It runs on every bench of ``signoff/*.toml`` whose cell names our netlist, which is none
+yet, and on a hand-made bench of the tapped loop.
+
+Limits
+~~~~~~
+
+- The cut removes the TopMetal2 of its box and adds a coupling capacitance across its own gap.
+  In a scratch run on the hand-made loop (3 um line) at commit 0c0ae4c, cuts of 0.5 um, 2 um
+  and 4 um gave 1.12 fF, 1.01 fF and 0.95 fF between LA and LB and 4.45 fF, 4.40 fF and 4.34 fF
+  from each half to SUB. The tapped loop, whose two cuts lie beside the tap, gives 0.84 fF
+  between LA and LB, so most of that figure is the coupling of the two leads and the loop ends.
+- Magic extracts no wire inductance, and with parasitics "c" no wire resistance.
+- rfmode is matched by model and size, not by device, so a schematic that gives one size both
+  values fails rather than being sorted out.
+- An npn13G2 is read only as a placed kit cell, with its emitter windows on EmWind. npn13G2L and
+  npn13G2V are unknown models.
+- Labels below the top cell are dropped, so a net that is labelled only there takes a name of
+  Magic's, and a probe of it fails the probe check.
+- The probe check reads ``v()`` and ``i()`` only, not device probes such as ``@q...[ic]``.
 
 MIM capacitor array
 -------------------

@@ -390,7 +390,7 @@ def test_compare_sees_a_missing_rfmode(extracted, tmp_path):
 # LISTED MISSES
 # pre_layout = 0 moves the overlap and fringe capacitance out of the model and into Magic's
 # lossless wiring, so it no longer flows through the gate resistance. The extracted finger is
-# about 12 % low at Cmax and its Q about 70 % high against its schematic.
+# about 12 % low at Cmax and its Q about 75 % high against its schematic.
 @pytest.mark.xfail(reason="listed miss: extracted finger against its schematic, 5 % asked",
                    strict=True)
 def test_extracted_finger_matches_its_schematic(extracted, tmp_path):

@@ -43,6 +43,7 @@ On a fresh machine, from the top of a clone:
 | `make test` | unit tests, every view from source, the guard ring check, the whole sign-off run of the primitives, and the pending list |
 | `make rings` | the guard ring check of every sign-off cell's GDS against signoff/primitives.rings.toml |
 | `make views` | rewrites the committed xschem views in xschem/ after a generator change |
+| `.venv/bin/python -m fuslc.extract --out build/own CELL ...` | our own Magic extraction of chosen sign-off cells; `make build` runs it for every cell whose `extracted` netlist lies in build/own |
 
 `make test` is the test command that CI runs (.ci/run). The committed xschem views are held to
 the rebuilt ones by the sign-off's `rebuilt` check, so a generator change needs `make views` and
@@ -86,6 +87,7 @@ Test cases that fail stay in the suite as expected failures and do not fail CI.
 | --- | --- |
 | `tests/test_tools.py::test_magic_catches_a_label_off_its_metal[label_off_metal.tcl]` | a port label on Metal2 with no Metal2 under it passes the Magic runner |
 | `tests/test_tools.py::test_magic_catches_a_label_off_its_metal[label_bad_layer.tcl]` | a label on a layer name the kit does not have passes the Magic runner |
+| `tests/test_extract.py::test_extracted_finger_matches_its_schematic` | our extracted varactor finger is 12 % low at Cmax and its Q is 75 % high against its schematic at 60 GHz, where 5 % is asked, because pre_layout = 0 moves the overlap capacitance out of the gate resistance's path (the sign-off's extraction gives the same figures) |
 | `tests/test_ringcheck.py::test_device_inside_its_own_tie_frame_only_is_reported` | an npn whose closed substrate tie frame is drawn in a cell above the one that holds its TRANS shape counts as enclosed with no guard ring around it (the kit's npn13G2 draws both in one cell, which the check reports) |
 
 A port label with no metal under it leaves the port unconnected in the extracted layout, which the sign-off's LVS should report. No such cell was put through LVS here.
