@@ -30,7 +30,8 @@ class Cell:
         return ()
 
     def coil_cuts(self):
-        """(coil cell, [Rect]) boxes that split each inductor winding for our own extraction."""
+        """(coil cell name, [Rect]) pairs: TopMetal2 boxes, in the coil cell's own coordinates,
+        that split each winding into its LA, LB and tap parts for our own extraction."""
         return []
 
     def settle_numbers(self):
