@@ -1,6 +1,7 @@
 from .cells import (CapArray, CurrentMirror, GuardRing, GuardRingSample, HbtCrossPair, HbtDiffPair,
-                    ResArray, VaractorArray)
+                    ResArray, SpiralInductor, VaractorArray)
 from .kit import KIT, ParameterError, ToolError
 
 __all__ = ["CapArray", "CurrentMirror", "GuardRing", "GuardRingSample", "HbtCrossPair",
-           "HbtDiffPair", "ResArray", "VaractorArray", "KIT", "ParameterError", "ToolError"]
+           "HbtDiffPair", "ResArray", "SpiralInductor", "VaractorArray", "KIT", "ParameterError",
+           "ToolError"]

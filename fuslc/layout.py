@@ -102,6 +102,11 @@ class MagicScript:
         self.lines.append(f"box {rect.tcl()}")
         self.lines.append(f"paint {layer}")
 
+    def polygon(self, layer, points):
+        """A polygon given as (x, y) vertices in um, for the 45 degree edges that boxes lack."""
+        corners = " ".join(f"{snap(x):g}um {snap(y):g}um" for x, y in points)
+        self.lines.append(f"polygon {layer} {corners}")
+
     def point(self, x, y):
         self.lines.append(f"box {snap(x):g}um {snap(y):g}um {snap(x):g}um {snap(y):g}um")
 
@@ -120,7 +125,7 @@ class MagicScript:
         self.lines.append(f"box {rect.tcl()}")
         self.lines.append(f"label {text} c {layer}")
 
-    def text(self, mag_dir, gds_path):
+    def text(self, mag_dir, gds_path, save=True):
         head = []
         if self.gds_inputs:
             head.append("gds readonly true")
@@ -136,8 +141,9 @@ class MagicScript:
             "select top cell",
             "port makeall",
             f"gds write {gds_path}",
-            f"save {mag_dir}/{self.cell}",
         ]
+        if save:
+            tail.append(f"save {mag_dir}/{self.cell}")
         # A save to a path renames the cell in Magic, so children are saved after everything
         # that places them.
         for child in self.children.values():

@@ -1,5 +1,5 @@
 from .cells import (CapArray, CurrentMirror, GuardRingSample, HbtCrossPair, HbtDiffPair,
-                    ResArray, VaractorArray)
+                    ResArray, SpiralInductor, VaractorArray)
 
 # SIGN-OFF CELLS
 # The QVCO's first cut, the edges of each accepted parameter range, and the parameter sets that
@@ -90,6 +90,21 @@ PRIMITIVES = (
                   straps=True),
     CurrentMirror("sg13_hv_nmos", w=10.0, l=0.45, fingers=16, ratios=(2, 2),
                   pattern="common_centroid", per_row=5, straps=True),
+
+    SpiralInductor(d=50.0, w=5.0, s=2.1, tap=True, lead_l=20.0, lead_w=5.0, tap_l=10.0,
+                   tap_w=5.0),
+    SpiralInductor(d=15.48, w=2.0, s=2.1, lead_l=30.0, lead_w=2.0),
+    SpiralInductor(d=10.47, w=2.0, s=2.0, lead_l=0.0, lead_w=2.0),
+    SpiralInductor(d=21.31, w=2.0, s=2.0, turns=3, lead_l=100.0, lead_w=2.0),
+    SpiralInductor(d=300.0, w=2.0, s=10.0, lead_l=50.0, lead_w=20.0),
+    SpiralInductor(d=133.67, w=20.0, s=2.0, turns=3, lead_l=20.0, lead_w=20.0),
+    SpiralInductor(d=106.56, w=10.0, s=10.0, turns=2, lead_l=30.0, lead_w=10.0),
+    SpiralInductor(d=10.47, w=2.0, s=2.0, tap=True, lead_l=0.0, lead_w=2.0, tap_l=0.0,
+                   tap_w=2.0),
+    SpiralInductor(d=200.0, w=20.0, s=10.0, tap=True, lead_l=100.0, lead_w=20.0, tap_l=100.0,
+                   tap_w=20.0),
+    SpiralInductor(d=19.28, w=2.0, s=2.0, tap=True, lead_l=100.0, lead_w=2.0, tap_l=100.0,
+                   tap_w=5.99),
 )
 
 

@@ -9,6 +9,8 @@ from .kit import ToolError, xschem_symbol, xschemrc
 
 XSCHEM_HEADER = "v {{xschem version=3.4.7 file_version=1.2\n{note}\n}}\n"
 PIN_PATTERN = re.compile(r"^B 5 (\S+) (\S+) (\S+) (\S+) \{(.*)\}")
+# A pin record whose attribute block may run over several lines, as in the kit's inductor symbols
+PIN_RECORD = re.compile(r"^B 5 (\S+) (\S+) (\S+) (\S+) \{([^}]*)\}", re.M)
 PORT_DIRECTIONS = ("in", "out", "inout")
 PIN_SYMBOLS = {"in": "devices/ipin.sym", "out": "devices/opin.sym", "inout": "devices/iopin.sym"}
 
@@ -32,16 +34,20 @@ def kit_symbol_pins(name):
     path = xschem_symbol(name)
     if not path.is_file():
         raise ToolError(f"no xschem symbol {path}")
-    pins = {}
-    for line in path.read_text().splitlines():
-        match = PIN_PATTERN.match(line)
-        if not match:
-            continue
-        x1, y1, x2, y2 = (float(v) for v in match.groups()[:4])
-        attributes = dict(re.findall(r"(\w+)=(\S+)", match.group(5)))
-        pins[attributes["name"]] = ((x1 + x2) / 2, (y1 + y2) / 2)
+    pins = symbol_pins(path.read_text())
     if not pins:
         raise ToolError(f"no pins found in {path}")
+    return pins
+
+
+def symbol_pins(text):
+    pins = {}
+    for match in PIN_RECORD.finditer(text):
+        x1, y1, x2, y2 = (float(v) for v in match.groups()[:4])
+        attributes = dict(re.findall(r"(\w+)=(\S+)", match.group(5)))
+        if "name" not in attributes:
+            raise ToolError(f"a pin at ({x1:g}, {y1:g}) has no name")
+        pins[attributes["name"]] = ((x1 + x2) / 2, (y1 + y2) / 2)
     return pins
 
 

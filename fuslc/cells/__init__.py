@@ -3,8 +3,9 @@ from .current_mirror import CurrentMirror
 from .guard_ring import GuardRing, GuardRingSample
 from .hbt_cross_pair import HbtCrossPair
 from .hbt_diff_pair import HbtDiffPair
+from .inductor import SpiralInductor
 from .res_array import ResArray
 from .varactor import VaractorArray
 
 __all__ = ["CapArray", "CurrentMirror", "GuardRing", "GuardRingSample", "HbtCrossPair",
-           "HbtDiffPair", "ResArray", "VaractorArray"]
+           "HbtDiffPair", "ResArray", "SpiralInductor", "VaractorArray"]

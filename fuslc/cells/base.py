@@ -25,6 +25,11 @@ class Cell:
     def layout(self, kit_dir):
         raise NotImplementedError
 
+    def coil_cuts(self):
+        """(coil cell name, [Rect on TopMetal2 in that cell]) that split each inductor winding at
+        its electrical midpoint for extraction; none in a cell without inductors."""
+        return []
+
     def settle_numbers(self):
         """Hold every float field to a finite number stored as a float.
 
