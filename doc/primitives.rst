@@ -1413,6 +1413,248 @@ parasitics = "rc" and ran ``signoff sim ... mirror --samples 0``.
 - The rc extraction of the tail took about 4 minutes, so the sign-off keeps "c". The straps and
   buses are not sized for electromigration, which nothing here checks.
 
+Spiral inductor
+---------------
+
+The inductor is a symmetric octagonal spiral on TopMetal2 with TopMetal1 underpasses at its
+crossings. Both ends lie on the bottom flat of the outer turn, and two straight end leads run
+down from them to their pin lines. The untapped coil is the kit's inductor2 with 1 to 3 turns.
+The tapped coil is inductor3 with one turn, whose tap leaves the top centre of the turn, the
+electrical midpoint, and runs straight up. The lead and tap lengths are not read by LVS. They go
+to our lumped model as instance parameters (``lead_l``, ``lead_w``, ``tap_l``, ``tap_w``), written
+the same way in the schematic and in our extraction.
+
+The winding, its leads, the IND marker and the keep-out layers form their own cell,
+``coil_<cell name>``. Magic draws it from Tcl with ``polygon`` for the 45 degree edges and writes
+its GDS. KLayout (``klayout.db``) then adds what Magic cannot write: the IND pin boxes (27/2), the
+IND texts LA, LB and LC (27/25) and the device text inductor2 or inductor3 (63/0). The primitive
+reads that GDS after ``gds readonly true``, places it as instance ``coil``, and draws in its own
+cell a 2 um TopMetal2 stub beyond each pin line with the port's label, and the library's guard
+ring (instance ``ring``) 1 um outside the keep-out and the stubs.
+
+- The turns are octagons about one centre. The flats of turn i (counted from the inside) lie at
+  d/2 + i (w + s) and w further out. Each diagonal lies on a line x + y = c with c on the 5 nm
+  grid, stepped outwards by w and s times the square root of two, rounded up. Every vertex is on
+  the 5 nm grid, every diagonal is exactly 45 degrees, and no diagonal is narrower or closer than
+  the flats.
+- Crossings alternate, the outermost at the top, the next one at the bottom. At each one a
+  TopMetal2 bridge joins the outer turn's left half to the inner turn's right half. The other two
+  ends stop square, at least s from the bridge, on w by w pads that a TopMetal1 underpass of
+  width w joins through TopVia2. Magic fills each pad with 0.9 um squares, 1.06 um apart and
+  0.5 um inside. Ends cut parallel to the bridge would leave 45 degree corners, which the deck's
+  angle check refuses. An earlier, uncommitted drawing had such ends, and with w = 4 um the deck
+  read w as 0.774 um there.
+- The end leads have their inner edges s apart, in line with the ends of the turn, and end 1 um
+  beyond the pin line under the outer half of the pin box. In the tapped coil the last lead_w of
+  each lead is TopMetal2 over TopMetal1, joined by TopVia2, because the deck wants the inductor3
+  ports LA and LB on TopMetal1.
+- The keep-out follows the kit's PCell: IND, PWell block and the nofill layers 30 um around the
+  winding. Magic's ``inductor`` layer writes IND, NoRCX and the nine nofill layers as one shape,
+  and the PWell block is drawn on the same outline. A channel below each lead's pin line and a
+  tab down to it put the marker's edge through the pins for any lead length.
+- The electrical midpoint is on the innermost turn, at the top for an odd number of turns and at
+  the bottom for an even one. ``coil_cuts()`` returns one 1 um box across the turn there, and for
+  inductor3 one on each side of the tap, in the coil cell's coordinates.
+
+How the kit's deck reads the coil
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The deck marks as the device all TopMetal1 and TopMetal2 inside IND, and a port is an IND pin box
+on that metal which touches the marker's edge. It reads w as the least TopMetal2 width in the
+marked metal, s as the least TopMetal2 space, and d from the extent of the marked metal. Only
+the extent's edges that touch no port are used, less 2 w per turn and 2 s per gap. The number of
+turns is the number of TopMetal2 pieces. Only w, s and d are compared, within 5 %.
+
+We first drew the leads inside the marker, with the pins on its edge at the end of each lead.
+The deck reads every such untapped coil right, for lead lengths from 0 to 100 um, inside and
+past the 30 um margin, and for 1, 2 and 3 turns. So the leads stay inside the coil cell and
+inside the marker. Three drawings were read wrong:
+
+- A lead narrower than the turn sets the least width. With w = 5 um and lead_w = 2 um the deck
+  read w = 2 um and d = 56 um for a d of 50 um, so lead_w is refused under w.
+- With the tap inside the marker and LC at its end, ports touch both the top and the bottom of
+  the extent, no edge is left, and the deck read d = 0 for the QVCO coil. The tap lead therefore
+  leaves through a slot in the keep-out and is plain TopMetal2. The slot's floor lies 5 nm inside
+  the turn, so LC sits on the marker's edge below the top of the marked metal. The price is 5 nm
+  of w, which the deck reads as 4.995 um for w = 5 um.
+- The slot's walls, 5 nm high, are read as a space as wide as the tap. With tap_w = 2 um and
+  s = 2.1 um the deck read s = 2 um, so tap_w is refused under s.
+
+The deck sorts the ports by their left edges, so LC must start right of LA, which needs tap_w
+under s + 2 lead_w.
+
+These three drawings came from a scratch script at commit bae3634 that writes the planned shapes
+to GDS with ``klayout.db`` and runs the kit's ``run_lvs.py --net_only``. The script is not in the
+repository. The table gives what the deck read from the sign-off cells in
+``signoff run signoff/primitives.toml --only drc,lvs`` at the same commit.
+
+.. list-table:: Drawn and read by the kit's deck, at commit bae3634
+   :header-rows: 1
+
+   * - cell
+     - drawn w, s, d (um), turns
+     - read w, s, d (um), nr_r
+   * - ``ind3_d50_w5_s2p1_n1_l20_lw5_t10_tw5``
+     - 5, 2.1, 50, 1
+     - 4.995, 2.1, 50.01, 1
+   * - ``ind2_d15p48_w2_s2p1_n1_l30_lw2``
+     - 2, 2.1, 15.48, 1
+     - 2, 2.1, 15.48, 1
+   * - ``ind2_d10p47_w2_s2_n1_l0_lw2``
+     - 2, 2, 10.47, 1
+     - 2, 2, 10.47, 1
+   * - ``ind2_d21p31_w2_s2_n3_l100_lw2``
+     - 2, 2, 21.31, 3
+     - 2, 2, 21.31, 3
+   * - ``ind2_d300_w2_s10_n1_l50_lw20``
+     - 2, 10, 300, 1
+     - 2, 10, 300, 1
+   * - ``ind2_d133p67_w20_s2_n3_l20_lw20``
+     - 20, 2, 133.67, 3
+     - 20, 2, 133.67, 3
+   * - ``ind2_d106p56_w10_s10_n2_l30_lw10``
+     - 10, 10, 106.56, 2
+     - 10, 10, 106.56, 2
+   * - ``ind3_d10p47_w2_s2_n1_l0_lw2_t0_tw2``
+     - 2, 2, 10.47, 1
+     - 1.995, 2, 10.48, 1
+   * - ``ind3_d200_w20_s10_n1_l100_lw20_t100_tw20``
+     - 20, 10, 200, 1
+     - 19.995, 10, 200.01, 1
+   * - ``ind3_d19p28_w2_s2_n1_l100_lw2_t100_tw5p99``
+     - 2, 2, 19.28, 1
+     - 1.995, 2, 19.29, 1
+
+Parameters
+~~~~~~~~~~
+
+.. list-table:: Parameters
+   :header-rows: 1
+
+   * - field
+     - meaning
+     - accepted range
+   * - ``d``
+     - inner diameter, flat to flat inside the innermost turn, um
+     - the least that fits (below) to 300, on the 10 nm grid
+   * - ``w``
+     - width of the turns, um
+     - 2 to 20, on the 10 nm grid
+   * - ``s``
+     - space between turns and between the two ends, um
+     - 2 to 10, on the 10 nm grid
+   * - ``turns``
+     - turns (SPICE nr_r)
+     - 1 to 3, and 1 with a tap
+   * - ``tap``
+     - centre tap (inductor3)
+     - ``True`` or ``False``
+   * - ``lead_l``
+     - end lead length, from the outer edge of the outer turn to the pin line, um
+     - 0 to 100, on the 5 nm grid
+   * - ``lead_w``
+     - end lead width, um
+     - w to 20, on the 10 nm grid
+   * - ``tap_l``
+     - tap length, from the outer edge of the turn to its pin line, um
+     - 0 to 100, on the 5 nm grid
+   * - ``tap_w``
+     - tap width, um
+     - s to 20 and under s + 2 lead_w, on the 10 nm grid
+
+The lower edges of w and s are TM2.a and TM2.b. Above 20 um the 45 degree bends, which are 8 %
+wider than their band, and the lead and crossing junctions come near the 30 um over which Slt.c
+asks slits in TopMetal1 and TopMetal2. A scratch sign-off run of an uncommitted first range
+drew ``ind2_d196p1_w30_s2_n3_l20_lw30`` and got 14 Slt.c.TM2 and 2 Slt.c.TM1 markers, so w,
+lead_w and tap_w stop at 20 um. The same cell broke GFil.i with its 444 um keep-out, so the
+keep-out must stay within 400 um each way, the largest GatPoly:nofill extent. The upper edges of
+s, d and the lead lengths are the largest sign-off cells.
+Sizes drawn about the winding's centre are on the 10 nm grid, so that every half lies on the
+5 nm grid.
+
+The least d is where the drawing still fits on the flats. The leads and the gap between them
+must lie on the outer turn's bottom flat, each crossing's pads on the flat of its inner turn,
+and the tap with the cuts beside it on the turn's inner flat. ``ParameterError`` names the least
+d that fits the other parameters. For w = s = 2 um and lead_w = 2 um it is 10.47 um for one turn
+and 21.31 um for two or three.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - port
+     - function
+   * - LA
+     - left end lead (TopMetal2; TopMetal2 over TopMetal1 at the pin in inductor3)
+   * - LB
+     - right end lead (as LA)
+   * - LC
+     - centre tap of inductor3 (TopMetal2)
+   * - SUB
+     - substrate ring and the inductor's substrate terminal (Metal1)
+
+The schematic instantiates the kit's symbols ``inductor`` (pins p, m and the substrate pin XXX)
+and ``inductor3`` (LA, LC, LB, B) with an instance ``format``, so that the netlist line carries the
+lead parameters and no m, for example
+``XL1 LA LB SUB inductor2 w=2u s=2.1u d=15.48u nr_r=1 lead_l=30u lead_w=2u``.
+
+Sign-off cells
+~~~~~~~~~~~~~~
+
+Every cell below passed DRC and LVS in ``signoff run signoff/primitives.toml --only drc,lvs`` at
+commit bae3634, which gave the areas, and the guard ring check in ``make rings``. Extraction was
+not run. It needs our own extracted netlist (``build/own/{name}.spice``) and the lumped model in
+``[spice] include``, which are built apart from this cell.
+
+.. list-table:: Sign-off cells of the spiral inductor
+   :header-rows: 1
+
+   * - cell
+     - area (um2)
+     - holds
+   * - ``ind3_d50_w5_s2p1_n1_l20_lw5_t10_tw5``
+     - 15203
+     - the QVCO candidate
+   * - ``ind2_d15p48_w2_s2p1_n1_l30_lw2``
+     - 7018.1
+     - the kit's default inductor2 with the PCell's 30 um leads
+   * - ``ind2_d10p47_w2_s2_n1_l0_lw2``
+     - 6048.2
+     - least d of one turn, least w, s, lead_l and lead_w
+   * - ``ind2_d21p31_w2_s2_n3_l100_lw2``
+     - 18475
+     - most turns at their least d, longest lead
+   * - ``ind2_d300_w2_s10_n1_l50_lw20``
+     - 142990
+     - largest d and s, widest lead, lead past the margin
+   * - ``ind2_d133p67_w20_s2_n3_l20_lw20``
+     - 105610
+     - largest w with three turns at their least d
+   * - ``ind2_d106p56_w10_s10_n2_l30_lw10``
+     - 53295
+     - two turns (midpoint at the bottom) with the largest s at their least d
+   * - ``ind3_d10p47_w2_s2_n1_l0_lw2_t0_tw2``
+     - 6048.2
+     - least d of inductor3, shortest lead and tap, narrowest tap
+   * - ``ind3_d200_w20_s10_n1_l100_lw20_t100_tw20``
+     - 135670
+     - inductor3 with the largest w, s, lead and tap
+   * - ``ind3_d19p28_w2_s2_n1_l100_lw2_t100_tw5p99``
+     - 19964
+     - widest tap against s + 2 lead_w, at its least d
+
+Limits and open points
+~~~~~~~~~~~~~~~~~~~~~~
+
+- The channel below the lead pins and the tap's slot are open in the nofill layers and the PWell
+  block as well as in IND. Fill may be placed between the leads and beside the tap, and the
+  p-well is not blocked under them.
+- The tap lead is outside the marker, so its TopMetal2 is ordinary wiring to the deck. TM2.bR
+  (5 um to lines over 5 um wide and 50 um long) applies to it in a parent cell.
+- The deck names the port nets from the IND texts LA, LB and LC. A parent with two coils has
+  these names twice, so its nets must be labelled on metal, as the other ports are.
+- Only three parameter sets of the tapped coil and seven of the untapped coil went through DRC
+  and LVS. Sets between the edges are held by the geometry rules above, not by a run.
+
 Guard ring check
 ----------------
 

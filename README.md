@@ -18,6 +18,7 @@ series-coupled quadrature VCO and the capless LDO that supplies it, both still t
 | MIM capacitor array | `CapArray` | cap_cmim (Magic generator) | `w`, `l`, `rows`, `columns`, `dummies` | PLUS, MINUS |
 | rppd resistor array | `ResArray` | rppd (Magic generator, EXTBlock added by KLayout) | `w`, `l`, `segments`, `connection`, `dummies` | PLUS, MINUS, SUB |
 | current mirror | `CurrentMirror` | sg13_lv_nmos, sg13_hv_nmos, sg13_lv_pmos, sg13_hv_pmos (Magic generator) | `device`, `w`, `l`, `fingers`, `ratios`, `pattern`, `dummies`, `per_row`, `straps` | IN, OUT1 to OUTN, S, B |
+| spiral inductor | `SpiralInductor` | TopMetal2 coil with TopMetal1 crossings, drawn by Magic; IND pins and texts added by KLayout | `d`, `w`, `s`, `turns`, `tap`, `lead_l`, `lead_w`, `tap_l`, `tap_w` | LA, LB, LC (tapped only), SUB |
 
 A cell's name carries every parameter that changes the drawing, for example
 `varactor_w2_l013_f64_d1_r16` (w = 2 um, l = 0.13 um, 64 fingers, one dummy at each row end, 16
@@ -60,7 +61,7 @@ The flow needs these tools on the machine. None of them is copied into the repos
 | ngspice | the benches and the measurement tests |
 | netgen | LVS inside the sign-off |
 | `signoff` | the project's sign-off (DRC, LVS, extraction, benches over corners) |
-| `klayout` Python module | reading GDS in the guard ring check (`python -m fuslc.ringcheck`) |
+| `klayout` Python module | reading GDS in the guard ring check (`python -m fuslc.ringcheck`), the inductor's shapes and the IND pins and texts of its coil |
 
 The PDK is read from `$PDK_ROOT/ihp-sg13g2`. Sign-off is `signoff run signoff/NAME.toml`, and its
 last line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
