@@ -1448,9 +1448,9 @@ ring (instance ``ring``) 1 um outside the keep-out and the stubs.
   beyond the pin line under the outer half of the pin box. In the tapped coil the last lead_w of
   each lead is TopMetal2 over TopMetal1, joined by TopVia2, because the deck wants the inductor3
   ports LA and LB on TopMetal1.
-- The keep-out follows the kit's PCell: IND, PWell block and the nofill layers 30 um around the
-  winding. Magic's ``inductor`` layer writes IND, NoRCX and the nine nofill layers as one shape,
-  and the PWell block is drawn on the same outline. A channel below each lead's pin line and a
+- The keep-out follows the kit's PCell, with IND, PWell block and the nofill layers 30 um around
+  the winding. Magic's ``inductor`` layer writes IND, NoRCX and the nine nofill layers as one shape,
+  and the PWell block is drawn on the same outline. A channel below the pin line of the leads and a
   tab down to it put the marker's edge through the pins for any lead length.
 - The electrical midpoint is on the innermost turn, at the top for an odd number of turns and at
   the bottom for an even one. ``coil_cuts()`` returns one 1 um box across the turn there, and for
@@ -1602,7 +1602,7 @@ Sign-off cells
 
 Every cell below passed DRC and LVS in ``signoff run signoff/primitives.toml --only drc,lvs`` at
 commit bae3634, which gave the areas, and the guard ring check in ``make rings``. Extraction was
-not run. It needs our own extracted netlist (``build/own/{name}.spice``) and the lumped model in
+not run. It needs our own extracted netlist (``build/own/CELL.spice``) and the lumped model in
 ``[spice] include``, which are built apart from this cell.
 
 .. list-table:: Sign-off cells of the spiral inductor

@@ -268,7 +268,7 @@ class Winding:
                 "keepout": self.keepout()}
 
     def keepout(self):
-        """IND, PWell block and nofill: 30 um around the winding, with its edge through the pins.
+        """Outline of IND, PWell block and nofill, 30 um around the winding and through the pins.
 
         A channel below the lead pins and a tab down to them put the marker's edge on the pin
         line for any lead length. The tap lead leaves through a slot, whose floor lies 5 nm
