@@ -1,5 +1,11 @@
 from .cells import (CapArray, CurrentMirror, GuardRingSample, HbtCrossPair, HbtDiffPair,
                     ResArray, SpiralInductor, VaractorArray)
+from .cells.tank import TankCell
+
+QVCO_COIL = SpiralInductor(d=50.0, w=5.0, s=2.1, tap=True, lead_l=20.0, lead_w=5.0, tap_l=10.0,
+                           tap_w=5.0)
+TANK_VARACTOR = VaractorArray(w=2.0, l=0.13, fingers=4, dummies=1, per_row=4)
+C2 = CapArray(w=7.0, l=7.0)
 
 # SIGN-OFF CELLS
 # The QVCO's first cut, the edges of each accepted parameter range, and the parameter sets that
@@ -91,8 +97,7 @@ PRIMITIVES = (
     CurrentMirror("sg13_hv_nmos", w=10.0, l=0.45, fingers=16, ratios=(2, 2),
                   pattern="common_centroid", per_row=5, straps=True),
 
-    SpiralInductor(d=50.0, w=5.0, s=2.1, tap=True, lead_l=20.0, lead_w=5.0, tap_l=10.0,
-                   tap_w=5.0),
+    QVCO_COIL,
     SpiralInductor(d=15.48, w=2.0, s=2.1, lead_l=30.0, lead_w=2.0),
     SpiralInductor(d=10.47, w=2.0, s=2.0, lead_l=0.0, lead_w=2.0),
     SpiralInductor(d=21.31, w=2.0, s=2.0, turns=3, lead_l=100.0, lead_w=2.0),
@@ -105,6 +110,9 @@ PRIMITIVES = (
                    tap_w=20.0),
     SpiralInductor(d=19.28, w=2.0, s=2.0, tap=True, lead_l=100.0, lead_w=2.0, tap_l=100.0,
                    tap_w=5.99),
+
+    TANK_VARACTOR,
+    TankCell(QVCO_COIL, TANK_VARACTOR, C2),
 )
 
 
