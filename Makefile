@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 JOBS ?= 2
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all build views unit rings test signoff pending clean
+.PHONY: all build views models unit rings test signoff pending clean
 
 all: build
 	signoff run signoff/primitives.toml
@@ -23,6 +23,9 @@ build: $(PY) $(HOME)/.xschem
 
 views: $(PY)
 	$(PY) -m fuslc views --out xschem
+
+models: $(PY)
+	$(PY) -m fuslc.inductor_model models/inductors.spice
 
 unit: $(PY) $(HOME)/.xschem
 	$(PY) -m pytest -q tests
