@@ -862,10 +862,68 @@ def spice_text():
     return "\n".join(lines) + "\n"
 
 
+# FIGURES
+
+KIT_DEFAULTS = (("inductor2", 2, 2.1, 15.48, 1, 33.303e-12, 0.5777),
+                ("inductor3", 2, 2.1, 25.84, 2, 221.5e-12, 1.386))
+PCELL_LEAD_UM = 30.0              # end leads that the kit PCell draws from its pins to the coil
+QVCO_HALF_COIL = ("inductor2", 5, 2.1, 43.35, 1, 20, 5)
+SEGMENT_SUM_CASES = (("small", ("inductor2", 2, 2.1, 15.48, 1)),
+                     ("qvco", QVCO_HALF_COIL[:5]),
+                     ("large", ("inductor3", 10, 5, 150, 4)))
+
+
+def report():
+    """Every figure that the model's notes quote, as lines of text."""
+    lines = []
+    for device, w, s, d, turns, kit_l, kit_r in KIT_DEFAULTS:
+        inductor = Inductor(device, w, s, d, turns, lead_l=PCELL_LEAD_UM, lead_w=w)
+        dc = inductor.winding_resistance(0) + 2 * inductor.lead_resistance(0)
+        lines.append(f"kit {device}: winding L {inductor.wheeler * 1e12:.2f} pH against "
+                     f"{kit_l * 1e12:.3f} pH ({inductor.wheeler / kit_l - 1:+.1%}), DC R of "
+                     f"winding and leads {dc:.4f} Ohm against {kit_r} Ohm ({dc / kit_r - 1:+.1%}), "
+                     f"underpasses {inductor.crossing_resistance(0):.3f} Ohm more")
+    for name, geometry in SEGMENT_SUM_CASES:
+        inductor = Inductor(*geometry)
+        total = greenhouse_inductance(inductor)
+        lines.append(f"segment sum {name} {geometry}: {total * 1e12:.2f} pH against Wheeler "
+                     f"{inductor.wheeler * 1e12:.2f} pH ({total / inductor.wheeler - 1:+.1%})")
+    for turns, (coefficients, worst_k, worst_half) in fit_tap_coupling().items():
+        shown = ", ".join(f"{c:.6f}" for c in coefficients)
+        lines.append(f"tap coupling fit, {turns} turns: ({shown}), worst k error {worst_k:.4f}, "
+                     f"worst half L error {worst_half:.2%}")
+    for pre_layout in (1, 0):
+        inductor = Inductor(*QVCO_HALF_COIL, pre_layout=pre_layout)
+        l, r, q = inductor.figures("LA", ("LB", "SUB"))
+        lines.append(f"qvco coil {QVCO_HALF_COIL} pre_layout={pre_layout}: L {l * 1e12:.2f} pH, "
+                     f"R {r:.3f} Ohm, Q {q:.2f} at 60 GHz")
+    inductor = Inductor(*QVCO_HALF_COIL)
+    with_leads = greenhouse_inductance(inductor, leads=True)
+    lines.append(f"qvco coil leads: {2 * (inductor.lead_self - inductor.lead_mutual) * 1e12:.2f} "
+                 f"pH in the model, {(with_leads - greenhouse_inductance(inductor)) * 1e12:.2f} "
+                 f"pH by the segment sum with the leads drawn")
+    rho = TM2_SHEET_OHM * TM2_THICKNESS_UM * 1e-6
+    for width in (2, 5, 10):
+        area = carrying_area(width * 1e-6, TM2_THICKNESS_UM * 1e-6, skin_depth(rho, SKIN_FREQUENCY))
+        solved = filament_resistance(width * 1e-6, TM2_THICKNESS_UM * 1e-6, rho, SKIN_FREQUENCY)
+        model = rho / area
+        dc = rho / (width * TM2_THICKNESS_UM * 1e-12)
+        lines.append(f"TopMetal2 {width} um at 60 GHz: {model / dc:.2f} times DC, filament solve "
+                     f"{solved / dc:.2f} times DC ({model / solved - 1:+.1%})")
+    line = line_capacitance(2e-6, 1e-6) * 1e18
+    coupling = coupling_capacitance(2e-6, 2.1e-6, 1e-6) * 1e18
+    lines.append(f"2 um TopMetal2 line {line:.1f} aF/um to the substrate, 2.1 um gap "
+                 f"{coupling:.1f} aF/um to its neighbour")
+    return lines
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1:
-        print("usage: python -m fuslc.inductor_model OUTPUT.spice", file=sys.stderr)
+    if argv == ["--report"]:
+        print("\n".join(report()))
+        return 0
+    if len(argv) != 1 or argv[0].startswith("-"):
+        print("usage: python -m fuslc.inductor_model OUTPUT.spice | --report", file=sys.stderr)
         return 2
     Path(argv[0]).write_text(spice_text())
     return 0

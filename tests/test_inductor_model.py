@@ -48,7 +48,7 @@ WHEELER_CASES = [
         strict=True, reason="one thick turn: the segment sum is 33 % below Wheeler")),
     pytest.param({k: v for k, v in QVCO_HALF_COIL.items() if not k.startswith("lead")},
                  id="qvco", marks=pytest.mark.xfail(
-                     strict=True, reason="one thick turn: the segment sum is 18 % below Wheeler")),
+                     strict=True, reason="one thick turn: the segment sum is 16 % below Wheeler")),
     pytest.param(dict(device="inductor3", w=10, s=5, d=150, turns=4), id="large"),
 ]
 
@@ -173,6 +173,7 @@ def test_committed_model_file_is_current():
 
 def test_writer_needs_an_output(tmp_path):
     assert main([]) == 2
+    assert main(["--figures"]) == 2
     assert main([str(tmp_path / "inductors.spice")]) == 0
     assert (tmp_path / "inductors.spice").read_text() == spice_text()
 

@@ -90,6 +90,6 @@ Test cases that fail stay in the suite as expected failures and do not fail CI.
 | `tests/test_tools.py::test_magic_catches_a_label_off_its_metal[label_bad_layer.tcl]` | a label on a layer name the kit does not have passes the Magic runner |
 | `tests/test_ringcheck.py::test_device_inside_its_own_tie_frame_only_is_reported` | an npn whose closed substrate tie frame is drawn in a cell above the one that holds its TRANS shape counts as enclosed with no guard ring around it (the kit's npn13G2 draws both in one cell, which the check reports) |
 | `tests/test_inductor_model.py::test_wheeler_against_segment_sum[small]` | the kit's default inductor2 (one turn, d = 15.48 um, w = 2 um) sums to 23.5 pH by segments against 35.2 pH by Wheeler, 33 % below and outside the 10 % bar |
-| `tests/test_inductor_model.py::test_wheeler_against_segment_sum[qvco]` | a one-turn inductor2 of 100 pH by Wheeler (d = 43.35 um, w = 5 um) sums to 81.5 pH by segments, 18 % below |
+| `tests/test_inductor_model.py::test_wheeler_against_segment_sum[qvco]` | a one-turn inductor2 of 100 pH by Wheeler (d = 43.35 um, w = 5 um) sums to 83.6 pH by segments, 16 % below |
 
 A port label with no metal under it leaves the port unconnected in the extracted layout, which the sign-off's LVS should report. No such cell was put through LVS here.
