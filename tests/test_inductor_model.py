@@ -178,7 +178,7 @@ def test_writer_needs_an_output(tmp_path):
     assert (tmp_path / "inductors.spice").read_text() == spice_text()
 
 
-def ngspice_impedances(tmp_path, instances):
+def ngspice_impedances(tmp_path, instances, temperature=27):
     """Impedance at 60 GHz into each instance's first pin from its own 1 A source."""
     assert shutil.which("ngspice"), "ngspice is not on PATH"
     deck = ["inductor model against its python equations",
@@ -186,7 +186,7 @@ def ngspice_impedances(tmp_path, instances):
     for number, line in enumerate(instances):
         deck += [line.replace("DRIVE", f"p{number}"), f"I{number} 0 p{number} dc 0 ac 1"]
     probes = " ".join(f"real(v(p{n})) imag(v(p{n}))" for n in range(len(instances)))
-    deck += [".control", "set num_threads=1", f"ac lin 1 {F:g} {F:g}",
+    deck += [f".temp {temperature}", ".control", "set num_threads=1", f"ac lin 1 {F:g} {F:g}",
              f"wrdata impedance.dat {probes}", "quit", ".endc", ".end"]
     (tmp_path / "deck.sp").write_text("\n".join(deck) + "\n")
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True,
@@ -222,6 +222,19 @@ def test_spice_matches_python(tmp_path, pre_layout):
     if pre_layout == 0:
         assert spice[1].imag / OMEGA == pytest.approx(
             three.wheeler + 2 * (three.lead_self - three.lead_mutual), rel=1e-4)
+
+
+def test_spice_follows_temperature(tmp_path):
+    three = Inductor("inductor3", 3, 2.5, 40, 4, lead_l=25, lead_w=4)
+    size3 = "w=3u s=2.5u d=40u nr_r=4 lead_l=25u lead_w=4u"
+    spice = ngspice_impedances(tmp_path, [f"X0 DRIVE 0 open0 0 inductor3 {size3}"], 125)
+    hot = three.impedance("LA", ("LC", "B"), temperature=125)
+    assert_same_l_and_r(spice[0], hot)
+    # 98 K over TC1RSTM2: 1.37 times at DC, about 1.17 once the skin depth rules
+    bare = Inductor("inductor3", 3, 2.5, 40, 4, lead_l=25, lead_w=4, pre_layout=0)
+    ratio = (bare.impedance("LA", ("LC", "B"), temperature=125).real
+             / bare.impedance("LA", ("LC", "B")).real)
+    assert 1.1 < ratio < 1.37
 
 
 def test_qvco_half_coil_q(tmp_path, capsys):
