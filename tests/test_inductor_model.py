@@ -7,10 +7,10 @@ from pathlib import Path
 import pytest
 
 from fuslc.inductor_model import (
-    MU0, TAP_COUPLING, TM2_HEIGHT_UM, TM2_SHEET_OHM, TM2_THICKNESS_UM, Inductor, Segment,
-    bar_gmd, bar_inductance, carrying_area, coupling_capacitance, fit_coupling, fit_tap_coupling,
-    filament_resistance, greenhouse, greenhouse_halves, greenhouse_inductance, line_capacitance, main,
-    segment_mutual, skin_depth, spice_text, spiral_segments)
+    TAP_COUPLING, TM2_HEIGHT_UM, TM2_SHEET_OHM, TM2_THICKNESS_UM, Inductor, Segment,
+    carrying_area, coupling_capacitance, filament_resistance, fit_coupling, fit_tap_coupling,
+    greenhouse, greenhouse_halves, greenhouse_inductance, line_capacitance, main, segment_mutual,
+    skin_depth, spice_text, spiral_segments)
 from fuslc.kit import ParameterError
 
 ROOT = Path(__file__).parents[1]
