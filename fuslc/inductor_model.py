@@ -49,7 +49,7 @@ COUPLING_FRINGE = 0.07
 COUPLING_POWER = 1.34
 
 SKIN_FREQUENCY = 60e9
-GMD_FACTOR = 0.2235               # geometric mean distance of a rectangle over its width plus height
+GMD_FACTOR = 0.2235               # a rectangle's geometric mean distance over width plus height
 LEAD_FLOOR_UM = 1e-3              # inductance length of a lead drawn with no length
 
 # ACCEPTED RANGES (um)
@@ -114,14 +114,15 @@ def coupling_capacitance(width, gap, length):
     """Two TopMetal2 lines side by side, gap apart, in F (m)."""
     height = TM2_HEIGHT_UM * 1e-6
     thickness = TM2_THICKNESS_UM * 1e-6
-    per_length = EPSILON0 * OXIDE_PERMITTIVITY * (
-        COUPLING_WIDTH * width / height + COUPLING_THICKNESS * thickness / height
-        - COUPLING_FRINGE * (thickness / height) ** FRINGE_POWER) * (gap / height) ** -COUPLING_POWER
+    shape = (COUPLING_WIDTH * width / height + COUPLING_THICKNESS * thickness / height
+             - COUPLING_FRINGE * (thickness / height) ** FRINGE_POWER)
+    per_length = EPSILON0 * OXIDE_PERMITTIVITY * shape * (gap / height) ** -COUPLING_POWER
     return per_length * length
 
 
 def vias_per_array(width_um):
-    fit = math.floor((width_um - 2 * VIA_ENCLOSURE_UM + VIA_SPACE_UM) / (VIA_SIZE_UM + VIA_SPACE_UM))
+    room = width_um - 2 * VIA_ENCLOSURE_UM + VIA_SPACE_UM
+    fit = math.floor(room / (VIA_SIZE_UM + VIA_SPACE_UM))
     return max(fit, 1) ** 2
 
 
@@ -829,8 +830,10 @@ COIL_SIDE = ("(inductor_tm2(winding, w, frequency)"
              " + {vias_ohm}/vias))/2")
 
 SUBCIRCUITS = {
-    "inductor2": ("LA LB SUB", "w=2u s=2.1u d=15.48u nr_r=1", Inductor("inductor2", 2, 2.1, 15.48, 1)),
-    "inductor3": ("LA LC LB B", "w=2u s=2.1u d=25.84u nr_r=2", Inductor("inductor3", 2, 2.1, 25.84, 2)),
+    "inductor2": ("LA LB SUB", "w=2u s=2.1u d=15.48u nr_r=1",
+                  Inductor("inductor2", 2, 2.1, 15.48, 1)),
+    "inductor3": ("LA LC LB B", "w=2u s=2.1u d=25.84u nr_r=2",
+                  Inductor("inductor3", 2, 2.1, 25.84, 2)),
 }
 
 
