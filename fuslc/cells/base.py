@@ -75,6 +75,9 @@ class Cell:
         for folder in ("tcl", "mag", "gds", "xschem", "spice", "kit", "log"):
             (build_dir / folder).mkdir(parents=True, exist_ok=True)
 
+        for child in self.children():
+            if not (build_dir / "gds" / f"{child.name}.gds").is_file():
+                child.build(build_dir)
         script = self.layout(build_dir / "kit")
         for child in self.children():
             child.write_views(build_dir / "xschem")
