@@ -75,9 +75,6 @@ class Cell:
         for folder in ("tcl", "mag", "gds", "xschem", "spice", "kit", "log"):
             (build_dir / folder).mkdir(parents=True, exist_ok=True)
 
-        for child in self.children():
-            if not (build_dir / "gds" / f"{child.name}.gds").is_file():
-                child.build(build_dir)
         script = self.layout(build_dir / "kit")
         for child in self.children():
             child.write_views(build_dir / "xschem")
@@ -92,6 +89,13 @@ class Cell:
                   log_path=build_dir / "log" / f"{self.name}.magic.log")
         gds = build_dir / "gds" / f"{self.name}.gds"
         self.finish_gds(gds, build_dir)
+        return gds
+
+    def built_gds(self, build_dir):
+        """The cell's GDS under build_dir, built first if it is missing."""
+        gds = Path(build_dir) / "gds" / f"{self.name}.gds"
+        if not gds.is_file():
+            self.build(build_dir)
         return gds
 
     def finish_gds(self, gds, build_dir):

@@ -123,7 +123,7 @@ class TankCell(Cell):
         return sheet
 
     def placed(self, cell, kit_dir):
-        gds = Path(kit_dir).parent / "gds" / f"{cell.name}.gds"
+        gds = cell.built_gds(Path(kit_dir).resolve().parent)
         return Placed(cell, cell.layout(kit_dir), gds_extent(gds, cell.name))
 
     def layout(self, kit_dir):
@@ -132,7 +132,7 @@ class TankCell(Cell):
         capacitor = self.placed(self.capacitor, kit_dir)
         script = MagicScript(self.name)
         for part in (coil, varactor, capacitor):
-            script.read_gds(Path(kit_dir).parent / "gds" / f"{part.cell.name}.gds")
+            script.read_gds(Path(kit_dir).resolve().parent / "gds" / f"{part.cell.name}.gds")
 
         # COIL
         script.comment("COIL")
