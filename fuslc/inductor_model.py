@@ -53,17 +53,23 @@ GMD_FACTOR = 0.2235               # a rectangle's geometric mean distance over w
 LEAD_FLOOR_UM = 1e-3              # inductance length of a lead drawn with no length
 
 # ACCEPTED RANGES (um)
-DIAMETER_UM = (10.0, 150.0)
-WIDTH_UM = (2.0, 10.0)
-SPACE_UM = (2.1, 5.0)
+DIAMETER_UM = (10.0, 300.0)
+WIDTH_UM = (2.0, 20.0)
+SPACE_UM = (2.0, 10.0)
 LEAD_LENGTH_UM = (0.0, 500.0)
 LEAD_WIDTH_UM = (2.0, 20.0)
-TURNS = {"inductor2": (1, 2, 3, 4), "inductor3": (2, 4)}
+TURNS = {"inductor2": (1, 2, 3, 4), "inductor3": (1, 2, 4)}
+DRAWN_SLACK_UM = 0.1              # the coil rounds its diagonals up, so its flats run long
 
 # TAP COUPLING FIT
-# k between the two halves of inductor3 is a + b/ln(d_avg/pitch) + c*ln(pitch/(w + TopMetal2
-# thickness)), one row of (a, b, c) for each number of turns, from fit_tap_coupling().
-TAP_COUPLING = {2: (0.874062, -0.782055, -0.166979), 4: (1.028900, -0.816034, -0.150804)}
+# k between the two halves of inductor3 is the row for its turns times coupling_basis(), the
+# terms 1, x, x^2, y, x y and gap with x = (w + s)/d_avg, y = ln((w + s)/(w + TopMetal2
+# thickness)) and gap = (s + lead_w)/d_avg. The rows come from fit_tap_coupling().
+TAP_COUPLING = {
+    1: (-0.016445, -0.200323, 0.239660, 0.003479, 0.073129, -0.092787),
+    2: (0.728555, -2.296229, 4.005095, -0.155985, 0.083481, -0.046971),
+    4: (0.857844, -2.077949, 2.827108, -0.120605, -0.249513, -0.020436),
+}
 
 
 # ELEMENTARY FORMULAS
@@ -126,13 +132,21 @@ def vias_per_array(width_um):
     return max(fit, 1) ** 2
 
 
-def coupling_basis(average_diameter, w, s):
-    pitch = w + s
-    return 1.0, 1 / math.log(average_diameter / pitch), math.log(pitch / (w + TM2_THICKNESS_UM))
+def loop_inductance(perimeter, gmd):
+    """Thin circular ring of the given perimeter, in H (m)."""
+    radius = perimeter / (2 * math.pi)
+    return MU0 * radius * (math.log(8 * radius / gmd) - 2)
 
 
-def tap_coupling(turns, average_diameter, w, s):
-    return sum(c * x for c, x in zip(TAP_COUPLING[turns], coupling_basis(average_diameter, w, s)))
+def coupling_basis(average_diameter, w, s, lead_w):
+    x = (w + s) / average_diameter
+    y = math.log((w + s) / (w + TM2_THICKNESS_UM))
+    return 1.0, x, x * x, y, x * y, (s + lead_w) / average_diameter
+
+
+def tap_coupling(turns, average_diameter, w, s, lead_w):
+    basis = coupling_basis(average_diameter, w, s, lead_w)
+    return sum(c * x for c, x in zip(TAP_COUPLING[turns], basis))
 
 
 # THE MODEL
@@ -161,12 +175,14 @@ class Inductor:
     turns: int
     lead_l: float = 0.0
     lead_w: float = 2.0
+    tap_l: float = 0.0
+    tap_w: float = 2.0
     pre_layout: int = 1
 
     def __post_init__(self):
         if self.device not in TURNS:
             raise ParameterError(f"device {self.device!r} is neither inductor2 nor inductor3")
-        for name in ("w", "s", "d", "lead_l", "lead_w"):
+        for name in ("w", "s", "d", "lead_l", "lead_w", "tap_l", "tap_w"):
             object.__setattr__(self, name, _number(name, getattr(self, name)))
         if isinstance(self.turns, bool) or not isinstance(self.turns, int):
             raise ParameterError(f"turns must be a whole number, not {self.turns!r}")
@@ -176,19 +192,26 @@ class Inductor:
                                  f"(turns {allowed})")
         if self.pre_layout not in (0, 1) or isinstance(self.pre_layout, bool):
             raise ParameterError(f"pre_layout must be 0 or 1, not {self.pre_layout!r}")
+        if self.device == "inductor2" and (self.tap_l, self.tap_w) != (0.0, 2.0):
+            raise ParameterError("inductor2 has no tap, so tap_l and tap_w must stay unset")
         _within("w", self.w, WIDTH_UM)
         _within("s", self.s, SPACE_UM)
         _within("d", self.d, DIAMETER_UM)
         _within("lead_l", self.lead_l, LEAD_LENGTH_UM)
         _within("lead_w", self.lead_w, LEAD_WIDTH_UM)
+        _within("tap_l", self.tap_l, LEAD_LENGTH_UM)
+        _within("tap_w", self.tap_w, LEAD_WIDTH_UM)
         flat = self.outer_diameter * TAN_EIGHTH
-        if 2 * self.lead_offset + self.lead_w > flat + 1e-9:
+        if 2 * self.lead_offset + self.lead_w > flat + DRAWN_SLACK_UM:
             raise ParameterError(f"the end leads need {2 * self.lead_offset + self.lead_w:.2f} um "
                                  f"of the outer turn's bottom side, which is {flat:.2f} um long; "
                                  f"raise d or narrow lead_w")
+        if self.device == "inductor3" and self.turns == 1 and self.tap_w > flat + DRAWN_SLACK_UM:
+            raise ParameterError(f"tap_w = {self.tap_w:g} um is wider than the turn's top side, "
+                                 f"which is {flat:.2f} um long")
         if self.turns > 1:
             crossing = self.pitch + math.sqrt(2) * self.w
-            if self.d * TAN_EIGHTH < crossing - 1e-9:
+            if self.d * TAN_EIGHTH < crossing - DRAWN_SLACK_UM:
                 raise ParameterError(f"d = {self.d:g} um leaves {self.d * TAN_EIGHTH:.2f} um of "
                                      f"flat side in the inner turn, less than the {crossing:.2f} "
                                      f"um that a crossing needs")
@@ -214,22 +237,20 @@ class Inductor:
     @property
     def lead_offset(self):
         """Centre of an end lead from the axis."""
-        if self.device == "inductor3":
-            return (2 * self.s + self.w + self.lead_w) / 2
         return (self.s + self.lead_w) / 2
-
-    @property
-    def tap_length(self):
-        return self.lead_l + (self.turns - 1) * self.pitch
 
     @property
     def crossings(self):
         return self.turns - 1
 
     @property
+    def mean_perimeter(self):
+        return 8 * TAN_EIGHTH * self.average_diameter
+
+    @property
     def winding_length(self):
         """TopMetal2 centre line from end to end, the underpasses left out."""
-        turns = 8 * TAN_EIGHTH * self.turns * self.average_diameter
+        turns = self.turns * self.mean_perimeter
         return turns - 2 * self.lead_offset - self.crossings * (2 - math.sqrt(2)) * self.pitch
 
     @property
@@ -244,14 +265,24 @@ class Inductor:
                 / (1 + WHEELER_K2 * self.fill))
 
     @property
+    def loop(self):
+        return loop_inductance(self.mean_perimeter * 1e-6,
+                               bar_gmd(self.w, TM2_THICKNESS_UM) * 1e-6)
+
+    @property
+    def coil(self):
+        """Winding inductance from end to end: the ring for one turn, Wheeler for more."""
+        return self.loop if self.turns == 1 else self.wheeler
+
+    @property
     def tap_coupling(self):
         if self.device != "inductor3":
             return 0.0
-        return tap_coupling(self.turns, self.average_diameter, self.w, self.s)
+        return tap_coupling(self.turns, self.average_diameter, self.w, self.s, self.lead_w)
 
     @property
     def half(self):
-        return self.wheeler / (2 * (1 + self.tap_coupling))
+        return self.coil / (2 * (1 + self.tap_coupling))
 
     @property
     def lead_self(self):
@@ -265,7 +296,8 @@ class Inductor:
 
     @property
     def tap_self(self):
-        return bar_inductance(self.tap_length * 1e-6, bar_gmd(self.w, TM2_THICKNESS_UM) * 1e-6)
+        length = max(self.tap_l, LEAD_FLOOR_UM) * 1e-6
+        return bar_inductance(length, bar_gmd(self.tap_w, TM2_THICKNESS_UM) * 1e-6)
 
     # RESISTANCE (Ohm)
 
@@ -285,22 +317,35 @@ class Inductor:
         return self.tm2_resistance(self.lead_l, self.lead_w, frequency, temperature)
 
     def tap_resistance(self, frequency=SKIN_FREQUENCY, temperature=NOMINAL_C):
-        return self.tm2_resistance(self.tap_length, self.w, frequency, temperature)
+        return self.tm2_resistance(max(self.tap_l, LEAD_FLOOR_UM), self.tap_w, frequency,
+                                   temperature)
 
     # CAPACITANCE (F)
 
     @property
     def winding_capacitance(self):
         ring = self.turns * self.w + (self.turns - 1) * self.s
-        return line_capacitance(ring * 1e-6, 8 * TAN_EIGHTH * self.average_diameter * 1e-6)
+        return line_capacitance(ring * 1e-6, self.mean_perimeter * 1e-6)
 
     @property
     def lead_capacitance(self):
         return line_capacitance(self.lead_w * 1e-6, self.lead_l * 1e-6)
 
     @property
+    def junction_capacitance(self):
+        """The piece of the turn between the two cuts beside the tap, which joins LC."""
+        if self.device != "inductor3":
+            return 0.0
+        return line_capacitance(self.w * 1e-6, self.tap_w * 1e-6)
+
+    @property
     def tap_capacitance(self):
-        return line_capacitance(self.w * 1e-6, self.tap_length * 1e-6)
+        return line_capacitance(self.tap_w * 1e-6, self.tap_l * 1e-6) + self.junction_capacitance
+
+    @property
+    def end_capacitance(self):
+        """Oxide capacitance at LA or at LB: half the winding and one end lead."""
+        return (self.winding_capacitance - self.junction_capacitance) / 2 + self.lead_capacitance
 
     @property
     def underpass_capacitance(self):
@@ -309,15 +354,16 @@ class Inductor:
 
     @property
     def lead_coupling(self):
-        """Between neighbouring leads: LA to LB, or LA and LB each to LC."""
-        width = (self.lead_w + self.w) / 2 if self.device == "inductor3" else self.lead_w
-        return coupling_capacitance(width * 1e-6, self.s * 1e-6, self.lead_l * 1e-6)
+        """Between the two end leads, s apart."""
+        return coupling_capacitance(self.lead_w * 1e-6, self.s * 1e-6, self.lead_l * 1e-6)
 
     @property
     def footprint_diameter(self):
-        """Diameter of the disc with the area of the octagon and the lead strip."""
+        """Diameter of the disc with the area of the octagon and the lead strips."""
         octagon = 2 * TAN_EIGHTH * self.outer_diameter ** 2
         strip = self.lead_l * (2 * self.lead_offset + self.lead_w)
+        if self.device == "inductor3":
+            strip += self.tap_l * self.tap_w
         return math.sqrt(4 * (octagon + strip) / math.pi)
 
     @property
@@ -350,8 +396,7 @@ class Inductor:
             ("Rb", ("lead_b", "coil_b"), lead + coil_side),
             ("Klead", ("Llead_a", "Llead_b"), self.lead_mutual / self.lead_self),
         ]
-        shunts = {"LA": self.winding_capacitance / 2 + self.lead_capacitance,
-                  "LB": self.winding_capacitance / 2 + self.lead_capacitance}
+        shunts = {"LA": self.end_capacitance, "LB": self.end_capacitance}
         if self.device == "inductor3":
             parts += [
                 ("Lhalf_a", ("coil_a", "middle"), self.half),
@@ -359,17 +404,12 @@ class Inductor:
                 ("Khalf", ("Lhalf_a", "Lhalf_b"), self.tap_coupling),
                 ("Ltap", ("LC", "lead_c"), self.tap_self),
                 ("Rc", ("lead_c", "middle"), self.tap_resistance(frequency, temperature)),
-                ("Cinter_ac", ("LA", "LC"), keep * self.lead_coupling),
-                ("Cinter_bc", ("LB", "LC"), keep * self.lead_coupling),
             ]
             shunts["LC"] = self.tap_capacitance
         else:
-            parts += [
-                ("Lcoil", ("coil_a", "coil_b"), self.wheeler),
-                ("Cinter", ("LA", "LB"), keep * (self.lead_coupling + self.underpass_capacitance)),
-            ]
-        if self.device == "inductor3":
-            parts.append(("Cinter_ab", ("LA", "LB"), keep * self.underpass_capacitance))
+            parts.append(("Lcoil", ("coil_a", "coil_b"), self.coil))
+        parts.append(("Cinter", ("LA", "LB"),
+                      keep * (self.lead_coupling + self.underpass_capacitance)))
         total = sum(shunts.values())
         for pin, oxide in shunts.items():
             share = oxide / total
@@ -620,9 +660,10 @@ def greenhouse_halves(inductor):
 
 # TAP COUPLING FIT
 
-FIT_DIAMETERS_UM = (10, 15, 20, 30, 45, 60, 80, 100, 125, 150)
-FIT_WIDTHS_UM = (2, 4, 6, 8, 10)
-FIT_SPACES_UM = (2.1, 3.5, 5)
+FIT_DIAMETERS_UM = (10, 15, 20, 30, 45, 60, 80, 100, 125, 150, 200, 250, 300)
+FIT_WIDTHS_UM = (2, 4, 6, 10, 15, 20)
+FIT_SPACES_UM = (2, 3.5, 5, 7.5, 10)
+FIT_LEAD_WIDTHS_UM = (None, 20)   # None draws the leads as wide as the winding
 
 
 def fit_samples(turns):
@@ -631,32 +672,38 @@ def fit_samples(turns):
     for d in FIT_DIAMETERS_UM:
         for w in FIT_WIDTHS_UM:
             for s in FIT_SPACES_UM:
-                try:
-                    inductor = Inductor("inductor3", w, s, d, turns)
-                except ParameterError:
-                    continue
-                samples.append((inductor, greenhouse_halves(inductor)[1]))
+                for lead_w in FIT_LEAD_WIDTHS_UM:
+                    if lead_w == w:
+                        continue
+                    try:
+                        inductor = Inductor("inductor3", w, s, d, turns, lead_w=lead_w or w)
+                    except ParameterError:
+                        continue
+                    samples.append((inductor, greenhouse_halves(inductor)[1]))
     return samples
 
 
 def fit_coupling(samples):
-    """Least-squares coefficients of coupling_basis, with the worst error in k and in half L."""
-    rows = [(coupling_basis(i.average_diameter, i.w, i.s), k) for i, k in samples]
-    normal = [[sum(x[a] * x[b] for x, _ in rows) for b in range(3)] for a in range(3)]
-    right = [sum(x[a] * k for x, k in rows) for a in range(3)]
+    """Least-squares row of coupling_basis, the worst error in k and in half L, and the sample
+    with the worst error in k."""
+    rows = [(coupling_basis(i.average_diameter, i.w, i.s, i.lead_w), k) for i, k in samples]
+    size = len(rows[0][0])
+    normal = [[sum(x[a] * x[b] for x, _ in rows) for b in range(size)] for a in range(size)]
+    right = [sum(x[a] * k for x, k in rows) for a in range(size)]
     coefficients = tuple(value.real for value in _solve(normal, right))
     worst_k = worst_half = 0.0
-    for x, k in rows:
+    worst = None
+    for (x, k), (inductor, _) in zip(rows, samples):
         fitted = sum(c * v for c, v in zip(coefficients, x))
-        worst_k = max(worst_k, abs(fitted - k))
+        if abs(fitted - k) > worst_k:
+            worst_k, worst = abs(fitted - k), inductor
         worst_half = max(worst_half, abs((1 + k) / (1 + fitted) - 1))
-    return coefficients, worst_k, worst_half
+    return coefficients, worst_k, worst_half, worst
 
 
 def fit_tap_coupling():
-    """{turns: (coefficients, worst k error, worst half-inductance error)}."""
+    """{turns: fit_coupling() of its samples}."""
     return {turns: fit_coupling(fit_samples(turns)) for turns in TURNS["inductor3"]}
-
 
 
 # FILAMENT SOLVE OF A BAR'S CROSS-SECTION
@@ -678,9 +725,12 @@ def _graded(length, cells, first):
     return sizes + sizes[::-1]
 
 
-def filament_resistance(width, thickness, rho, frequency, cells=(12, 14)):
+def filament_resistance(width, thickness, rho, frequency, cells=None):
     """AC resistance per metre of a long isolated bar, from its cross-section cut into
     filaments that share one voltage drop (SI units)."""
+    if cells is None:
+        # A wide bar needs more columns, or the edge currents are blurred and R reads high.
+        cells = (max(12, 2 * math.ceil(0.75 * width * 1e6)), 14)
     depth = skin_depth(rho, frequency)
     columns = _graded(width, cells[0], min(depth / 3, width / cells[0]))
     rows = _graded(thickness, cells[1], min(depth / 3, thickness / cells[1]))
@@ -746,55 +796,65 @@ def spice_functions():
 
 def spice_parameters(device):
     t2 = TM2_THICKNESS_UM * 1e-6
-    gmd = f"{_g(GMD_FACTOR)}*(lead_w + {_g(t2)})"
-    if device == "inductor3":
-        offset = "(2*s + w + lead_w)/2"
-    else:
-        offset = "(s + lead_w)/2"
+    floor = _g(LEAD_FLOOR_UM * 1e-6)
     lines = [
         ("d_out", "d + 2*nr_r*w + 2*(nr_r - 1)*s"),
         ("d_avg", "(d + d_out)/2"),
         ("fill", "(d_out - d)/(d_out + d)"),
         ("pitch", "w + s"),
-        ("offset", offset),
+        ("offset", "(s + lead_w)/2"),
         ("crossings", "nr_r - 1"),
-        ("l_coil", f"{_g(WHEELER_K1 * MU0)}*nr_r**2*d_avg/(1 + {_g(WHEELER_K2)}*fill)"),
-        ("lead_length", f"max(lead_l, {_g(LEAD_FLOOR_UM * 1e-6)})"),
-        ("l_lead", f"inductor_bar(lead_length, {gmd})"),
+        ("perimeter", f"{_g(8 * TAN_EIGHTH)}*d_avg"),
+        ("ring", f"perimeter/{_g(2 * math.pi)}"),
+        ("l_loop", f"{_g(MU0)}*ring*(ln(8*ring/({_g(GMD_FACTOR)}*(w + {_g(t2)}))) - 2)"),
+        ("l_wheeler", f"{_g(WHEELER_K1 * MU0)}*nr_r**2*d_avg/(1 + {_g(WHEELER_K2)}*fill)"),
+        ("l_coil", "nr_r < 1.5 ? l_loop : l_wheeler"),
+        ("lead_length", f"max(lead_l, {floor})"),
+        ("l_lead", f"inductor_bar(lead_length, {_g(GMD_FACTOR)}*(lead_w + {_g(t2)}))"),
         ("m_lead", "inductor_bar(lead_length, 2*offset)"),
-        ("winding", f"{_g(8 * TAN_EIGHTH)}*nr_r*d_avg - 2*offset"
-                    f" - crossings*{_g(2 - math.sqrt(2))}*pitch"),
+        ("winding", f"nr_r*perimeter - 2*offset - crossings*{_g(2 - math.sqrt(2))}*pitch"),
         ("vias", f"max(floor((w - {_g(2 * VIA_ENCLOSURE_UM * 1e-6)} + {_g(VIA_SPACE_UM * 1e-6)})"
                  f"/{_g((VIA_SIZE_UM + VIA_SPACE_UM) * 1e-6)}), 1)**2"),
-        ("c_winding", f"inductor_line(nr_r*w + (nr_r - 1)*s, {_g(8 * TAN_EIGHTH)}*d_avg)"),
+        ("c_winding", "inductor_line(nr_r*w + (nr_r - 1)*s, perimeter)"),
         ("c_lead", "inductor_line(lead_w, lead_l)"),
         ("c_underpass", f"crossings*{_g(EPSILON0 * OXIDE_PERMITTIVITY / (TM2_TM1_GAP_UM * 1e-6))}"
                         f"*w**2"),
-        ("diameter", f"sqrt({_g(4 / math.pi)}*({_g(2 * TAN_EIGHTH)}*d_out**2"
-                     f" + lead_l*(2*offset + lead_w)))"),
-        ("r_substrate", f"{_g(SUBSTRATE_OHM_M / 2)}/diameter"),
-        ("c_substrate", f"{_g(2 * EPSILON0 * SILICON_PERMITTIVITY)}*diameter"),
+        ("c_leads", "inductor_coupling(lead_w, s, lead_l)"),
     ]
+    strip = "lead_l*(2*offset + lead_w)"
     if device == "inductor3":
-        two, four = TAP_COUPLING[2], TAP_COUPLING[4]
-        pick = [f"({_g(a)} + (nr_r - 2)/2*({_g(b - a)}))" for a, b in zip(two, four)]
+        strip += " + tap_l*tap_w"
+        terms = ("", "*pitch_ratio", "*pitch_ratio**2", "*width_ratio",
+                 "*pitch_ratio*width_ratio", "*gap_ratio")
+        rows = []
+        for turns in TURNS["inductor3"]:
+            first, *rest = TAP_COUPLING[turns]
+            row = _g(first) + "".join(f" {'-' if c < 0 else '+'} {_g(abs(c))}{term}"
+                                      for c, term in zip(rest, terms[1:]))
+            rows.append(f"({row})")
         lines += [
-            ("k_tap", f"{pick[0]} + {pick[1]}/ln(d_avg/pitch)"
-                      f" + {pick[2]}*ln(pitch/(w + {_g(t2)}))"),
+            ("pitch_ratio", "pitch/d_avg"),
+            ("width_ratio", f"ln(pitch/(w + {_g(t2)}))"),
+            ("gap_ratio", "(s + lead_w)/d_avg"),
+            ("k_tap", f"nr_r < 1.5 ? {rows[0]} : (nr_r < 3 ? {rows[1]} : {rows[2]})"),
             ("l_half", "l_coil/(2*(1 + k_tap))"),
-            ("tap_length", "lead_l + (nr_r - 1)*pitch"),
-            ("l_tap", f"inductor_bar(tap_length, {_g(GMD_FACTOR)}*(w + {_g(t2)}))"),
-            ("c_leads", "inductor_coupling((lead_w + w)/2, s, lead_l)"),
-            ("c_tap", "inductor_line(w, tap_length)"),
-            ("c_end", "c_winding/2 + c_lead"),
+            ("tap_length", f"max(tap_l, {floor})"),
+            ("l_tap", f"inductor_bar(tap_length, {_g(GMD_FACTOR)}*(tap_w + {_g(t2)}))"),
+            ("c_junction", "inductor_line(w, tap_w)"),
+            ("c_tap", "inductor_line(tap_w, tap_l) + c_junction"),
+            ("c_end", "(c_winding - c_junction)/2 + c_lead"),
             ("c_total", "2*c_end + c_tap"),
         ]
     else:
         lines += [
-            ("c_leads", "inductor_coupling(lead_w, s, lead_l)"),
             ("c_end", "c_winding/2 + c_lead"),
             ("c_total", "2*c_end"),
         ]
+    lines += [
+        ("diameter", f"sqrt({_g(4 / math.pi)}*({_g(2 * TAN_EIGHTH)}*d_out**2 + {strip}))"),
+        ("r_substrate", f"{_g(SUBSTRATE_OHM_M / 2)}/diameter"),
+        ("c_substrate", f"{_g(2 * EPSILON0 * SILICON_PERMITTIVITY)}*diameter"),
+    ]
     return lines
 
 
@@ -805,15 +865,12 @@ SPICE_VALUES = {
     "Ra": "inductor_tm2(lead_l, lead_w, frequency) + coil_side",
     "Rb": "inductor_tm2(lead_l, lead_w, frequency) + coil_side",
     "Lcoil": "l_coil",
-    "Cinter": "pre_layout*(c_leads + c_underpass)",
     "Lhalf_a": "l_half",
     "Lhalf_b": "l_half",
     "Khalf": "k_tap",
     "Ltap": "l_tap",
-    "Rc": "inductor_tm2(tap_length, w, frequency)",
-    "Cinter_ac": "pre_layout*c_leads",
-    "Cinter_bc": "pre_layout*c_leads",
-    "Cinter_ab": "pre_layout*c_underpass",
+    "Rc": "inductor_tm2(tap_length, tap_w, frequency)",
+    "Cinter": "pre_layout*(c_leads + c_underpass)",
     "Coxide_a": "pre_layout*c_end",
     "Coxide_b": "pre_layout*c_end",
     "Coxide_c": "pre_layout*c_tap",
@@ -830,17 +887,17 @@ COIL_SIDE = ("(inductor_tm2(winding, w, frequency)"
              " + {vias_ohm}/vias))/2")
 
 SUBCIRCUITS = {
-    "inductor2": ("LA LB SUB", "w=2u s=2.1u d=15.48u nr_r=1",
+    "inductor2": ("LA LB SUB", "w=2u s=2.1u d=15.48u nr_r=1 lead_l=0 lead_w=2u",
                   Inductor("inductor2", 2, 2.1, 15.48, 1)),
-    "inductor3": ("LA LC LB B", "w=2u s=2.1u d=25.84u nr_r=2",
+    "inductor3": ("LA LC LB B", "w=2u s=2.1u d=25.84u nr_r=2 lead_l=0 lead_w=2u tap_l=0 tap_w=2u",
                   Inductor("inductor3", 2, 2.1, 25.84, 2)),
 }
 
 
 def spice_subcircuit(device):
     pins, geometry, sample = SUBCIRCUITS[device]
-    lines = [f".subckt {device} {pins} {geometry} lead_l=0 lead_w=2u pre_layout=1"
-             f" frequency={_g(SKIN_FREQUENCY)}"]
+    lines = [f".subckt {device} {pins} {geometry} pre_layout=1"
+             f" frequency={SKIN_FREQUENCY / 1e9:g}g"]
     for name, expression in spice_parameters(device):
         lines.append(f".param {name} = {{{expression}}}")
     side = COIL_SIDE.format(underpass=_g(math.sqrt(2)), vias_ohm=_g(2 * VIA_OHM))
@@ -867,46 +924,164 @@ def spice_text():
 
 # FIGURES
 
-KIT_DEFAULTS = (("inductor2", 2, 2.1, 15.48, 1, 33.303e-12, 0.5777),
-                ("inductor3", 2, 2.1, 25.84, 2, 221.5e-12, 1.386))
+# (device, w, s, d, turns, centre spacing of the PCell's end leads, lEstim, rEstim)
+KIT_DEFAULTS = (("inductor2", 2, 2.1, 15.48, 1, 4.1, 33.303e-12, 0.5777),
+                ("inductor3", 2, 2.1, 25.84, 2, 8.2, 221.5e-12, 1.386))
 PCELL_LEAD_UM = 30.0              # end leads that the kit PCell draws from its pins to the coil
-QVCO_HALF_COIL = ("inductor2", 5, 2.1, 43.35, 1, 20, 5)
-SEGMENT_SUM_CASES = (("small", ("inductor2", 2, 2.1, 15.48, 1)),
-                     ("qvco", QVCO_HALF_COIL[:5]),
-                     ("large", ("inductor3", 10, 5, 150, 4)))
+ONE_TURN_CASES = (("small", ("inductor2", 2, 2.1, 15.48, 1)),
+                  ("qvco", ("inductor2", 5, 2.1, 43.35, 1)))
+LARGE_CASE = ("inductor3", 10, 5, 150, 4)
+QVCO_COIL = ("inductor3", 5, 2.1, 50, 1, 20, 5, 10, 5)
+CORNER_WIDTHS_UM = (2, 20)
+CORNER_SPACES_UM = (2, 10)
+CORNER_LEAD_UM = 100.0
+
+
+def pcell_figures(device, w, s, d, turns, spacing):
+    """L from LA to LB and DC R of the coil with the PCell's own end leads, by our model."""
+    inductor = Inductor(device, w, s, d, turns, lead_l=PCELL_LEAD_UM, lead_w=w)
+    mutual = bar_inductance(PCELL_LEAD_UM * 1e-6, spacing * 1e-6)
+    inductance = inductor.coil + 2 * (inductor.lead_self - mutual)
+    winding = inductor.winding_length + 2 * inductor.lead_offset - spacing
+    resistance = (inductor.tm2_resistance(winding, w, 0, NOMINAL_C)
+                  + 2 * inductor.lead_resistance(0))
+    return inductance, resistance
+
+
+def _agm(a, b):
+    while abs(a - b) > 1e-15 * a:
+        a, b = (a + b) / 2, math.sqrt(a * b)
+    return a
+
+
+def ring_mutual(first, second):
+    """Mutual inductance of two coplanar concentric circles of these radii (Maxwell), in H (m)."""
+    k2 = 4 * first * second / (first + second) ** 2
+    k = math.sqrt(k2)
+    complete_k = math.pi / (2 * _agm(1, math.sqrt(1 - k2)))
+    # E(k) from K(k) by the AGM sum of squared differences
+    a, b, total, power = 1.0, math.sqrt(1 - k2), k2 / 2, 0.5
+    while abs(a - b) > 1e-15:
+        a, b, c = (a + b) / 2, math.sqrt(a * b), (a - b) / 2
+        power *= 2
+        total += power * c * c
+    complete_e = complete_k * (1 - total)
+    return MU0 * math.sqrt(first * second) * ((2 / k - k) * complete_k - 2 / k * complete_e)
+
+
+def concentric_rings(inductor):
+    """The turns as closed concentric circles of their mean perimeters, in series."""
+    gmd = bar_gmd(inductor.w, TM2_THICKNESS_UM) * 1e-6
+    radii = [8 * TAN_EIGHTH * (inductor.d + inductor.w + 2 * i * inductor.pitch) * 1e-6
+             / (2 * math.pi) for i in range(inductor.turns)]
+    total = sum(loop_inductance(2 * math.pi * radius, gmd) for radius in radii)
+    for i, first in enumerate(radii):
+        for second in radii[i + 1:]:
+            total += 2 * ring_mutual(first, second)
+    return total
+
+
+def smallest_diameter(device, turns, w, s, lead_w, lead_l=0.0):
+    """Smallest d in um, to 0.01 um, that the model accepts for the rest of the geometry."""
+    def accepted(d):
+        try:
+            Inductor(device, w, s, d, turns, lead_l=lead_l, lead_w=lead_w)
+        except ParameterError:
+            return False
+        return True
+
+    low, high = DIAMETER_UM
+    if accepted(low):
+        return low
+    if not accepted(high):
+        raise ParameterError(f"no d up to {high:g} um takes w = {w:g} um, s = {s:g} um, "
+                             f"lead_w = {lead_w:g} um and {turns} turns")
+    while high - low > 0.005:
+        middle = (low + high) / 2
+        low, high = (low, middle) if accepted(middle) else (middle, high)
+    return math.ceil(high * 100 - 1e-6) / 100
+
+
+def corner_geometries(turns):
+    """inductor2 at the corners of the accepted w, s, lead_w and d, the leads CORNER_LEAD_UM
+    long, with their corner names."""
+    corners = []
+    for w in CORNER_WIDTHS_UM:
+        for s in CORNER_SPACES_UM:
+            for lead_w in sorted({w, LEAD_WIDTH_UM[1]}):
+                low = smallest_diameter("inductor2", turns, w, s, lead_w, CORNER_LEAD_UM)
+                for d in (low, DIAMETER_UM[1]):
+                    corners.append(Inductor("inductor2", w, s, d, turns, lead_l=CORNER_LEAD_UM,
+                                            lead_w=lead_w))
+    return corners
+
+
+def corner_strays(turns):
+    """(inductor, winding stray, stray with the leads) of the coil formula against the segment
+    sum at every corner, the strays as ratios less one."""
+    found = []
+    for inductor in corner_geometries(turns):
+        bare = inductor.coil / greenhouse_inductance(inductor) - 1
+        whole = inductor.coil + 2 * (inductor.lead_self - inductor.lead_mutual)
+        found.append((inductor, bare, whole / greenhouse_inductance(inductor, leads=True) - 1))
+    return found
+
+
+def worst_stray(strays, column):
+    return max(strays, key=lambda row: abs(row[column]))
+
+
+def _geometry(inductor):
+    return (f"w {inductor.w:g}, s {inductor.s:g}, d {inductor.d:g}, lead_w {inductor.lead_w:g}")
 
 
 def report():
     """Every figure that the model's notes quote, as lines of text."""
     lines = []
-    for device, w, s, d, turns, kit_l, kit_r in KIT_DEFAULTS:
-        inductor = Inductor(device, w, s, d, turns, lead_l=PCELL_LEAD_UM, lead_w=w)
-        dc = inductor.winding_resistance(0) + 2 * inductor.lead_resistance(0)
-        lines.append(f"kit {device}: winding L {inductor.wheeler * 1e12:.2f} pH against "
-                     f"{kit_l * 1e12:.3f} pH ({inductor.wheeler / kit_l - 1:+.1%}), DC R of "
-                     f"winding and leads {dc:.4f} Ohm against {kit_r} Ohm ({dc / kit_r - 1:+.1%}), "
-                     f"underpasses {inductor.crossing_resistance(0):.3f} Ohm more")
-    for name, geometry in SEGMENT_SUM_CASES:
+    for device, w, s, d, turns, spacing, kit_l, kit_r in KIT_DEFAULTS:
+        inductance, dc = pcell_figures(device, w, s, d, turns, spacing)
+        lines.append(f"kit {device} with 30 um leads {spacing:g} um apart: "
+                     f"L {inductance * 1e12:.2f} pH against {kit_l * 1e12:.3f} pH "
+                     f"({inductance / kit_l - 1:+.1%}), DC R "
+                     f"{dc:.4f} Ohm against {kit_r} Ohm ({dc / kit_r - 1:+.1%})")
+    for name, geometry in ONE_TURN_CASES:
         inductor = Inductor(*geometry)
         total = greenhouse_inductance(inductor)
-        lines.append(f"segment sum {name} {geometry}: {total * 1e12:.2f} pH against Wheeler "
-                     f"{inductor.wheeler * 1e12:.2f} pH ({total / inductor.wheeler - 1:+.1%})")
-    for turns, (coefficients, worst_k, worst_half) in fit_tap_coupling().items():
+        lines.append(f"one turn {name} {geometry}: segment sum {total * 1e12:.2f} pH, ring "
+                     f"{inductor.loop * 1e12:.2f} pH ({inductor.loop / total - 1:+.1%}), Wheeler "
+                     f"{inductor.wheeler * 1e12:.2f} pH ({inductor.wheeler / total - 1:+.1%})")
+    for geometry in (KIT_DEFAULTS[1][:5], LARGE_CASE):
+        inductor = Inductor(*geometry)
+        total = greenhouse_inductance(inductor)
+        rings = concentric_rings(inductor)
+        lines.append(f"{geometry}: segment sum {total * 1e12:.2f} pH, concentric rings "
+                     f"{rings * 1e12:.2f} pH ({rings / total - 1:+.1%}), Wheeler "
+                     f"{inductor.wheeler * 1e12:.2f} pH ({inductor.wheeler / total - 1:+.1%})")
+    for turns in TURNS["inductor2"]:
+        strays = corner_strays(turns)
+        bare, whole = worst_stray(strays, 1), worst_stray(strays, 2)
+        lines.append(f"corners, turns {turns}: winding worst {bare[1]:+.1%} at "
+                     f"{_geometry(bare[0])}; with {CORNER_LEAD_UM:g} um leads worst "
+                     f"{whole[2]:+.1%} at "
+                     f"{_geometry(whole[0])}")
+    for turns, (coefficients, worst_k, worst_half, worst) in fit_tap_coupling().items():
         shown = ", ".join(f"{c:.6f}" for c in coefficients)
-        lines.append(f"tap coupling fit, {turns} turns: ({shown}), worst k error {worst_k:.4f}, "
-                     f"worst half L error {worst_half:.2%}")
+        lines.append(f"tap coupling fit, turns {turns}: ({shown}), worst k error {worst_k:.4f} at "
+                     f"{_geometry(worst)}, worst half L error {worst_half:.2%}")
     for pre_layout in (1, 0):
-        inductor = Inductor(*QVCO_HALF_COIL, pre_layout=pre_layout)
-        l, r, q = inductor.figures("LA", ("LB", "SUB"))
-        lines.append(f"qvco coil {QVCO_HALF_COIL} pre_layout={pre_layout}: L {l * 1e12:.2f} pH, "
-                     f"R {r:.3f} Ohm, Q {q:.2f} at 60 GHz")
-    inductor = Inductor(*QVCO_HALF_COIL)
+        inductor = Inductor(*QVCO_COIL, pre_layout=pre_layout)
+        for far in ("LB", "LC"):
+            l, r, q = inductor.figures("LA", (far, "B"))
+            lines.append(f"qvco coil {QVCO_COIL} pre_layout={pre_layout}, LA to {far}: "
+                         f"L {l * 1e12:.2f} pH, R {r:.3f} Ohm, Q {q:.2f} at 60 GHz")
+    inductor = Inductor(*QVCO_COIL)
     with_leads = greenhouse_inductance(inductor, leads=True)
-    lines.append(f"qvco coil leads: {2 * (inductor.lead_self - inductor.lead_mutual) * 1e12:.2f} "
-                 f"pH in the model, {(with_leads - greenhouse_inductance(inductor)) * 1e12:.2f} "
-                 f"pH by the segment sum with the leads drawn")
+    model = inductor.coil + 2 * (inductor.lead_self - inductor.lead_mutual)
+    lines.append(f"qvco coil LA to LB: model {model * 1e12:.2f} pH, segment sum with the leads "
+                 f"drawn {with_leads * 1e12:.2f} pH ({model / with_leads - 1:+.1%}), k "
+                 f"{inductor.tap_coupling:.4f} against {greenhouse_halves(inductor)[1]:.4f}")
     rho = TM2_SHEET_OHM * TM2_THICKNESS_UM * 1e-6
-    for width in (2, 5, 10):
+    for width in (2, 5, 10, 20):
         area = carrying_area(width * 1e-6, TM2_THICKNESS_UM * 1e-6, skin_depth(rho, SKIN_FREQUENCY))
         solved = filament_resistance(width * 1e-6, TM2_THICKNESS_UM * 1e-6, rho, SKIN_FREQUENCY)
         model = rho / area
