@@ -725,9 +725,9 @@ def _graded(length, cells, first):
     return sizes + sizes[::-1]
 
 
-def filament_resistance(width, thickness, rho, frequency, cells=None):
-    """AC resistance per metre of a long isolated bar, from its cross-section cut into
-    filaments that share one voltage drop (SI units)."""
+def filament_impedance(width, thickness, rho, frequency, cells=None):
+    """Impedance per metre of a long isolated bar, from its cross-section cut into filaments
+    that share one voltage drop (SI units). Its imaginary part holds an arbitrary constant."""
     if cells is None:
         # A wide bar needs more columns, or the edge currents are blurred and R reads high.
         cells = (max(12, 2 * math.ceil(0.75 * width * 1e6)), 14)
@@ -754,7 +754,19 @@ def filament_resistance(width, thickness, rho, frequency, cells=None):
                 row.append(-1j * omega * scale * math.log(math.hypot(xi - xj, yi - yj)))
         matrix.append(row)
     currents = _solve(matrix, [1 + 0j] * len(boxes))
-    return (1 / sum(currents)).real
+    return 1 / sum(currents)
+
+
+def filament_resistance(width, thickness, rho, frequency, cells=None):
+    return filament_impedance(width, thickness, rho, frequency, cells).real
+
+
+def internal_inductance_loss(width, thickness, rho, frequency):
+    """Inductance per metre that a bar loses between a uniform current and frequency."""
+    low = 1e6
+    uniform = filament_impedance(width, thickness, rho, low).imag / (2 * math.pi * low)
+    skin = filament_impedance(width, thickness, rho, frequency).imag / (2 * math.pi * frequency)
+    return uniform - skin
 
 # SPICE WRITER
 
@@ -1077,17 +1089,25 @@ def report():
     inductor = Inductor(*QVCO_COIL)
     with_leads = greenhouse_inductance(inductor, leads=True)
     model = inductor.coil + 2 * (inductor.lead_self - inductor.lead_mutual)
+    loss = internal_inductance_loss(inductor.w * 1e-6, TM2_THICKNESS_UM * 1e-6,
+                                    TM2_SHEET_OHM * TM2_THICKNESS_UM * 1e-6, SKIN_FREQUENCY)
+    conductor = inductor.winding_length + 2 * inductor.lead_l
+    lines.append(f"qvco coil LA to LB: {conductor:.1f} um of {inductor.w:g} um conductor, "
+                 f"{loss * conductor * 1e6:.2f} pH of internal inductance gone at 60 GHz")
     lines.append(f"qvco coil LA to LB: model {model * 1e12:.2f} pH, segment sum with the leads "
                  f"drawn {with_leads * 1e12:.2f} pH ({model / with_leads - 1:+.1%}), k "
                  f"{inductor.tap_coupling:.4f} against {greenhouse_halves(inductor)[1]:.4f}")
     rho = TM2_SHEET_OHM * TM2_THICKNESS_UM * 1e-6
+    thickness = TM2_THICKNESS_UM * 1e-6
     for width in (2, 5, 10, 20):
-        area = carrying_area(width * 1e-6, TM2_THICKNESS_UM * 1e-6, skin_depth(rho, SKIN_FREQUENCY))
-        solved = filament_resistance(width * 1e-6, TM2_THICKNESS_UM * 1e-6, rho, SKIN_FREQUENCY)
+        area = carrying_area(width * 1e-6, thickness, skin_depth(rho, SKIN_FREQUENCY))
+        solved = filament_resistance(width * 1e-6, thickness, rho, SKIN_FREQUENCY)
+        lost = internal_inductance_loss(width * 1e-6, thickness, rho, SKIN_FREQUENCY)
         model = rho / area
-        dc = rho / (width * TM2_THICKNESS_UM * 1e-12)
+        dc = rho / (width * thickness * 1e-6)
         lines.append(f"TopMetal2 {width} um at 60 GHz: {model / dc:.2f} times DC, filament solve "
-                     f"{solved / dc:.2f} times DC ({model / solved - 1:+.1%})")
+                     f"{solved / dc:.2f} times DC ({model / solved - 1:+.1%}), internal "
+                     f"inductance lost {lost * 1e6:.4f} pH/um")
     line = line_capacitance(2e-6, 1e-6) * 1e18
     coupling = coupling_capacitance(2e-6, 2.1e-6, 1e-6) * 1e18
     lines.append(f"2 um TopMetal2 line {line:.1f} aF/um to the substrate, 2.1 um gap "

@@ -10,9 +10,9 @@ from fuslc.inductor_model import (
     DIAMETER_UM, KIT_DEFAULTS, QVCO_COIL, TAP_COUPLING, TM2_HEIGHT_UM, TM2_SHEET_OHM,
     TM2_THICKNESS_UM, Inductor, Segment, carrying_area, concentric_rings, corner_strays,
     coupling_capacitance, filament_resistance, fit_coupling, fit_samples, fit_tap_coupling,
-    greenhouse, greenhouse_halves, greenhouse_inductance, line_capacitance, loop_inductance, main,
-    pcell_figures, ring_mutual, segment_mutual, skin_depth, smallest_diameter, spice_text,
-    spiral_segments, worst_stray)
+    greenhouse, greenhouse_halves, greenhouse_inductance, internal_inductance_loss,
+    line_capacitance, loop_inductance, main, pcell_figures, ring_mutual, segment_mutual,
+    skin_depth, smallest_diameter, spice_text, spiral_segments, worst_stray)
 from fuslc.kit import ParameterError
 
 ROOT = Path(__file__).parents[1]
@@ -233,6 +233,15 @@ def test_skin_resistance_against_filament_solve(width_um):
     solved = filament_resistance(width, thickness, rho, F)
     assert rho / (width * thickness) < model < solved
     assert model == pytest.approx(solved, rel=0.25)
+
+
+def test_internal_inductance_loss_against_square_skin_limit():
+    # A square bar with a uniform current holds (mu0 / 2 pi) ln(0.59017 / 0.44705) = 0.0555 pH/um
+    # more than with all of it on its surface: its conformal radius over its GMD, both times a.
+    rho = TM2_SHEET_OHM * TM2_THICKNESS_UM * 1e-6
+    deep = internal_inductance_loss(3e-6, 3e-6, rho, 6e12)
+    assert deep == pytest.approx(5.55e-8, rel=0.15)
+    assert 0 < internal_inductance_loss(3e-6, 3e-6, rho, F) < deep
 
 
 def test_line_capacitance_against_magic_coefficients():
