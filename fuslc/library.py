@@ -4,7 +4,7 @@ from .cells.tank import TankCell
 
 QVCO_COIL = SpiralInductor(d=50.0, w=5.0, s=2.1, tap=True, lead_l=20.0, lead_w=5.0, tap_l=10.0,
                            tap_w=5.0)
-TANK_VARACTOR = VaractorArray(w=2.0, l=0.13, fingers=4, dummies=1, per_row=4)
+TANK_VARACTOR = VaractorArray(w=2.0, l=0.13, fingers=10, dummies=1, per_row=10)
 C2 = CapArray(w=7.0, l=7.0)
 
 # SIGN-OFF CELLS
