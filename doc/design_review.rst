@@ -261,10 +261,14 @@ extracted netlists of the varactor runs show to be untrue, and rows 16 and 17 re
        has no inductor. If the coil model and the leads run both carry the leads, they count
        twice (a 50 um by 5 um TopMetal2 lead pair is about 31 pH differential).
      - high
-     - Our own extraction replaces the shorted coil by the model between its terminal stubs, and
-       the leads from the stubs to the collectors are only in the leads run (row 12). A test
-       checks that each coil model appears once and that the lead L equals the geometry sum.
-     - Not built yet (inductor, our own extraction).
+     - Our own extraction cuts the winding at its electrical midpoint, so Magic's wiring
+       capacitance of the coil stays on its pins, and puts the model between the pins. Since row
+       30 the leads up to the pins are drawn in the coil cell and carried by its model, so the
+       leads run adds only what lies beyond the pins. Each coil model must appear once and the
+       lead L must equal the geometry sum.
+     - tests/test_extract.py (the cut splits a loop, the inductor line appears once as in the
+       schematic, a missing pin label fails); tests/test_inductor_model.py (lead L against a hand
+       bar). The leads run is not built yet (QVCO).
    * - 22
      - The E1 and E2 Metal3 straps of the pair were 0.66 um wide and 0.21 um apart over more
        than 1 um, against the 0.24 um of Mn.e. The kit's KLayout deck gave no marker, and
@@ -365,3 +369,61 @@ agrees at 20, 50 and 100 GHz (327.6 to 333.0 GHz for the kit device) while |h21|
 fresh ones; the pending list only drops or narrows locked rows. The offset of the LDO's pair at
 slow_hot with the same 12 seeds reaches -2.72 mV, inside 3 mV with little margin (the row is held
 at tt).
+
+Review of the changed plan, second turn
+---------------------------------------
+
+The plan was changed after the first primitives landed: the coupling mode and its phase shift,
+the leads run, the varactor model notes and a new CI budget. One reviewer who had no part in the
+change got the requirements and the whole plan, worked cases by reading and with short ngspice
+runs of one varactor finger, and reported four faults, lettered A to D in the plan's own record.
+They take rows 30 to 33 here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 30 20
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 30 (A)
+     - The sign-off holds centre_frequency on a netlist without leads and the leads run holds it
+       with them. With 12 pH of lead on a 50 pH half coil the two differ by a factor of 1.114,
+       more than the whole 57 GHz to 63 GHz window (1.105).
+     - high
+     - The inductor cell covers the coil and its leads to the pins, and its model carries them
+       through the instance parameters ``lead_l``, ``lead_w``, ``tap_l`` and ``tap_w``, written
+       the same way in the schematic and in our extraction. What stays outside (the coupling
+       wires) is bounded by the floorplan rule of the plan, a frequency ratio of 1.069 or less.
+     - The inductor cells with leads and the tank test cell on our extraction
+       (``signoff run signoff/primitives.toml``); tests/test_inductor_model.py (lead L against a
+       hand-calculated bar); tests/test_extract.py (the instance line keeps the lead parameters);
+       tests/test_tank.py (resonance against 1/(2 pi sqrt(L C)) with the leads in L). The
+       floorplan rule and the leads run are not built yet (QVCO).
+   * - 31 (B)
+     - Our own extraction wrote sg13_lv_nmos without pre_layout, so the model kept its default of
+       1 and counted the overlap and fringe capacitance twice. One w = 2 um finger read 4.61 fF
+       and 2.12 fF against 3.27 fF and 1.36 fF at pre_layout = 0, and the first-cut band fell by
+       about 5.7 %.
+     - high
+     - Our extraction writes pre_layout = 0 on every sg13 MOS and rfmode = 1 on every finger
+       whose schematic device has it, as the sign-off's own does.
+     - tests/test_extract.py: one finger and an 8-finger array against ``signoff extract`` of
+       the same cell, C and Q at 60 GHz within 2 % (equal to four digits), and the same compare
+       failing with rfmode removed.
+   * - 32 (C)
+     - The faults line of the CI budget (6 CPU minutes) cannot hold the doubled-finger fault,
+       which re-runs phase_error at four corners with 1.5 times the varactor devices.
+     - medium
+     - Each fault is budgeted as the rows it re-runs at its own device count plus its rebuild,
+       15 CPU minutes for the three, and the table is fitted to 81 CPU minutes on 2 cores.
+     - Not built yet (CI budget of step 5).
+   * - 33 (D)
+     - VB and VCB are filtered near 100 kHz, so from a 100 ps supply ramp the coupling bases wait
+       microseconds, a thousand times the 2 ns start-up row.
+     - low
+     - The start-up bench starts from the tail enable with VB and VCB settled, or the filters
+       carry a power-on bypass, and the bench reports VB and VCB when it measures.
+     - Not built yet (start-up bench).

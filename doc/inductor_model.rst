@@ -44,6 +44,19 @@ The schematic writes the lead and tap parameters on the instance line, and our e
 that line with ``pre_layout=0`` appended, so both netlists carry the same leads. ``frequency``
 sets the skin depth of every resistor and must be positive. No ``m`` is accepted.
 
+Where the leads are
+-------------------
+
+The coil cell holds the end leads inside its IND marker, with the pins on the marker's edge at
+the end of each lead, as the kit's own PCell draws its 30 um leads. We tried this first, and the
+kit's LVS deck reads w, s, d and nr_r of every untapped sign-off coil right for leads of 0 to
+100 um (doc/primitives.rst, Spiral inductor). Only a tap inside the marker made the deck read
+d = 0, so the tap lead leaves through a slot in the keep-out as plain TopMetal2. The deck reads
+no lead length, and Magic extracts no inductance, so the lengths reach the model only as the
+instance parameters above. The netlist that the sign-off judges therefore carries the coil and
+its leads up to the pins (design review row 30). What lies beyond the pins, such as the wires of
+the tank test cell or the QVCO's coupling wires, is outside the model.
+
 Topology
 --------
 

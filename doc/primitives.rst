@@ -1836,6 +1836,65 @@ Limits and open points
 - Only three parameter sets of the tapped coil and seven of the untapped coil went through DRC
   and LVS. Sets between the edges are held by the geometry rules above, not by a run.
 
+Tank test cell
+--------------
+
+The tank test cell carries the inductor's path through the sign-off on a small composed cell
+before the QVCO is laid out. It holds the QVCO's candidate coil, a varactor array across the
+coil and one C2 capacitor from each side to VSS, as C2 sits in the QVCO core. The parts are our
+own sign-off cells. ``TankCell`` reads their finished GDS after ``gds readonly true``, so the
+coil keeps its IND pins and texts, and a cell that places our own cells is built after them.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - port
+     - net
+   * - P
+     - coil LA, varactor gates, C2 of the P side
+   * - N
+     - coil LB, varactor sources and drains, C2 of the N side
+   * - C
+     - coil tap LC
+   * - VSS
+     - C2 bottom plates, the substrate rings
+
+.. list-table:: Parts of ``tank_ind3_d50_w5_s2p1_n1_l20_lw5_t10_tw5_varactor_w2_l013_f10_d1_r10_cmim_w7_l7_r1_c1_d0``
+   :header-rows: 1
+
+   * - part
+     - cell
+   * - coil
+     - ``ind3_d50_w5_s2p1_n1_l20_lw5_t10_tw5`` (one turn, 20 um by 5 um leads, 10 um tap)
+   * - varactor
+     - ``varactor_w2_l013_f10_d1_r10``, ten fingers of 2 um, gates on P
+   * - C2
+     - ``cmim_w7_l7_r1_c1_d0``, twice
+
+The varactor and the two capacitors sit in a row under the coil's pins, inside a 2 um substrate
+ring on Metal2 that carries VSS. P and N run down from the coil's stubs on 2 um TopMetal1 and
+out along TopMetal1 bars to the capacitors' top plates. Each varactor bus comes up to TopMetal1
+through a via stack at its top end. A TopMetal1 bar under the row joins the bottom plates and
+drops to the ring through two via stacks. These wires lie beyond the coil's pins, so the model
+does not carry their inductance.
+
+The cell is signed off on our own extraction (``extracted`` in signoff/primitives.toml). The
+tank bench (benches/tank.sp) grounds the tap, drives P against N with 1 A of AC current from
+30 GHz to 110 GHz, and ``fuslc.measure.tank`` reads the resonance where the reactance turns from
+inductive to capacitive, the resistance there, and Q as the resonance over the half-power
+bandwidth. Both sides of the varactor sit at 0 V, so its gate-to-channel voltage is 0 V.
+
+RESULTS_TABLE
+
+The hand compare (tests/test_tank.py) takes L from the model's equations for the coil and its
+leads (113.6 pH with pre_layout = 0) and C from our extracted netlist with the coil taken out,
+read at the resonance (61.56 fF at tt). 1/(2 pi sqrt(L C)) is 60.18 GHz, 1.4 % under the
+simulated 61.03 GHz, inside the 3 % asked. The same compare with L doubled fails. With the tap
+grounded the two sides see different capacitance to VSS, because the varactor's junctions sit
+on N only, and that is what moves the resonance off the hand value. So the compare cannot see
+the leads: without them the hand value rises by 4.3 % and still lands 2.8 % from the
+resonance. That case stays in the tests as a listed miss.
+
 Guard ring check
 ----------------
 

@@ -16,13 +16,26 @@ Tank and leads
 - The finger width and count per side are chosen on Q and tuning range with rfmode = 1, and
   against the run time of an extracted netlist of full size (two cores, both sides, one device a
   finger), timed on 2 cores at one thread per run. The CI budget is recomputed from that run.
-- The inductor model covers each coil between its terminal stubs. The leads from the stubs to
-  the collectors and the coupling wires are not part of it.
+- The coil cell covers the winding and its leads up to the collector pins, and the model carries
+  the leads through ``lead_l``, ``lead_w``, ``tap_l`` and ``tap_w`` (doc/inductor_model.rst), so
+  the netlist that the sign-off judges holds them. The core's floorplan puts the collectors at
+  the lead pins. Only the coupling wires and any wire beyond a pin lie outside the model, and
+  the frequency ratio between the sign-off's netlist and the leads run must stay at 1.069 or
+  less at every corner.
 - A project run holds centre_frequency, tuning_range and phase_error with series R and L on the
-  leads and the coupling wires and the mutual M of the two coils, all computed from the drawn
-  geometry, with a skin-effect R at the oscillation frequency. A check confirms that each coil
-  model appears once in that netlist and that the lead inductance equals the sum over the drawn
-  segments.
+  coupling wires and every wire beyond a coil pin and the mutual M of the two coils, all
+  computed from the drawn geometry, with a skin-effect R at the oscillation frequency. A check
+  confirms that each coil model appears once in that netlist and that the added inductance
+  equals the sum over the drawn segments.
+- One turn is the coil of choice. The candidate ``ind3_d50_w5_s2p1_n1_l20_lw5_t10_tw5`` has
+  113.6 pH from LA to LB with its leads and Q = 32 at 60 GHz in its extracted form (pre_layout =
+  0), and 124.3 pH with Q = 27.7 in its schematic form (doc/inductor_model.rst). For one turn
+  the model takes the ring formula, because the modified Wheeler formula reads 16 % to 33 % above
+  our segment sum there. The model ignores the drop of internal inductance at 60 GHz, about
+  7.7 pH of this coil, so a tank on it may run about 3 % above its simulated frequency, and the
+  tank study must leave room for that.
+- The tank test cell (doc/primitives.rst) puts this coil with ten 2 um fingers and two 7 um C2
+  capacitors at 59.3 GHz to 62.6 GHz over the four corners after our extraction.
 - The varactor gate swing at VTUNE = 0.1 V is bounded in the tank study, because the DC |VGS| is
   close to 1 V at fast_cold and the thin-oxide row allows 1.32 V.
 

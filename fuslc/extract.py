@@ -672,7 +672,8 @@ def own_extractions(config):
         raise ToolError(f"{config}: {error}") from None
     chosen = {}
     for entry in data.get("cell", []):
-        path = entry.get("extracted", "")
+        # The sign-off expands {cell} in a path to the cell's name, and so must we.
+        path = entry.get("extracted", "").replace("{cell}", entry["name"])
         if path.startswith(OWN_FOLDER):
             chosen[entry["name"]] = path
     return chosen

@@ -256,8 +256,8 @@ def bench_pairs(build):
     pairs = []
     for config in sorted((ROOT / "signoff").glob("*.toml")):
         data = tomllib.loads(config.read_text())
-        ours = {entry["name"]: entry["extracted"] for entry in data.get("cell", [])
-                if "extracted" in entry}
+        ours = {entry["name"]: entry["extracted"].replace("{cell}", entry["name"])
+                for entry in data.get("cell", []) if "extracted" in entry}
         netlists = {}
         for name, path in ours.items():
             if path in own_extractions(config).values():
@@ -276,6 +276,13 @@ def test_probes_of_every_bench_exist_in_our_netlists(tap_netlist, tmp_path):
                   {"tap_case": tap_netlist}))
     for deck, text, netlists in pairs:
         assert missing_probes(text, netlists) == [], deck
+
+
+def test_cell_placeholder_in_an_extracted_path_is_expanded(tmp_path):
+    config = tmp_path / "one.toml"
+    config.write_text('[[cell]]\nname = "coil_a"\nextracted = "build/own/{cell}.spice"\n\n'
+                      '[[cell]]\nname = "coil_b"\nextracted = "elsewhere/{cell}.spice"\n')
+    assert own_extractions(config) == {"coil_a": "build/own/coil_a.spice"}
 
 
 def test_missing_probe_is_reported(tap_netlist):
