@@ -1884,7 +1884,46 @@ tank bench (benches/tank.sp) grounds the tap, drives P against N with 1 A of AC 
 inductive to capacitive, the resistance there, and Q as the resonance over the half-power
 bandwidth. Both sides of the varactor sit at 0 V, so its gate-to-channel voltage is 0 V.
 
-RESULTS_TABLE
+The sign-off runs no bench that no row uses, and the locked limits hold no tank row, so the
+figures below come from ``signoff sim signoff/primitives.toml tank --corner CORNER`` (with
+``--schematic`` for the schematic form) at commit bb34aee. The extracted form is our own
+extraction, on which ``signoff run signoff/primitives.toml`` passed drc, lvs and pex for the tank
+and all ten coils at the same commit.
+
+.. list-table:: Tank resonance and Q, gate-to-channel voltage 0 V
+   :header-rows: 1
+
+   * - corner
+     - f0 extracted (GHz)
+     - Q extracted
+     - f0 schematic (GHz)
+     - Q schematic
+   * - tt
+     - 61.03
+     - 16.9
+     - 57.93
+     - 9.4
+   * - slow_hot
+     - 59.33
+     - 18.3
+     - 56.87
+     - 7.6
+   * - fast_cold
+     - 62.58
+     - 11.0
+     - 59.17
+     - 11.1
+   * - slow_cold
+     - 59.35
+     - 24.1
+     - 56.67
+     - 8.5
+
+The extracted tank runs 3 GHz to 4 GHz above its schematic, because the varactor fingers lose
+their overlap capacitance to lossless wiring at pre_layout = 0 (Own extraction). The same move
+raises Q. The coil alone has Q = 32 at 60 GHz, so the varactor sets the tank's loss. At 0 V the
+fingers sit on the steep part of their C-V curve, where their loss peaks, and the threshold of
+each corner moves them along it, so Q does not follow the corners in order.
 
 The hand compare (tests/test_tank.py) takes L from the model's equations for the coil and its
 leads (113.6 pH with pre_layout = 0) and C from our extracted netlist with the coil taken out,
