@@ -356,3 +356,31 @@ def test_diagonals_keep_width_and_space():
         assert Fraction(outer - inner) / root2 >= winding.w
     for (_, outer), (inner, _) in zip(winding.diagonals, winding.diagonals[1:]):
         assert Fraction(inner - outer) / root2 >= winding.s
+
+
+# THE MODEL TAKES WHAT THE PRIMITIVE DRAWS
+
+def model_of(cell):
+    from fuslc.inductor_model import Inductor
+    device = "inductor3" if cell.tap else "inductor2"
+    taps = {"tap_l": cell.tap_l, "tap_w": cell.tap_w} if cell.tap else {}
+    return Inductor(device, w=cell.w, s=cell.s, d=cell.d, turns=cell.turns, lead_l=cell.lead_l,
+                    lead_w=cell.lead_w, **taps)
+
+
+@pytest.mark.parametrize("cell", [cell for cell in PRIMITIVES if isinstance(cell, SpiralInductor)],
+                         ids=lambda cell: cell.name)
+def test_model_accepts_every_sign_off_coil(cell):
+    assert model_of(cell).coil > 0
+
+
+def test_model_ranges_hold_the_primitive_ranges():
+    from fuslc import inductor_model as model
+    from fuslc.cells import inductor as drawn
+    assert model.WIDTH_UM[0] <= drawn.W_UM[0] and drawn.W_UM[1] <= model.WIDTH_UM[1]
+    assert model.SPACE_UM[0] <= drawn.S_UM[0] and drawn.S_UM[1] <= model.SPACE_UM[1]
+    assert drawn.D_MAX_UM <= model.DIAMETER_UM[1]
+    assert drawn.LEAD_L_UM[1] <= model.LEAD_LENGTH_UM[1]
+    assert drawn.WIDE_MAX_UM <= model.LEAD_WIDTH_UM[1]
+    assert set(range(drawn.TURNS[0], drawn.TURNS[1] + 1)) <= set(model.TURNS["inductor2"])
+    assert 1 in model.TURNS["inductor3"]
