@@ -18,6 +18,7 @@ TERMINALS = {**{model: 4 for model in MOS_MODELS}, NPN_MODEL: 4, "cap_cmim": 2, 
 
 EMITTER = (33, 0)               # EmWind, which Magic reads as the npn13g2 emitter (gec)
 BOUNDARY_LAYER = 189            # prBoundary, any datatype
+NOFILL_DATATYPE = 23            # Activ, GatPoly and metal nofill, the fill blockage
 TOP_METAL2 = "metal7"
 FLAT_CELL = "fuslc_flat"
 GEC_LABEL = "fuslc_gec_"
@@ -332,8 +333,12 @@ def flat_layout(gds, coils, out):
 
     # Magic reports a cell with two prBoundary shapes as a read error, and the layer means
     # nothing to the extraction.
+    # Magic reads the nofill layers of a coil's keep-out as obstructions that shield the winding
+    # from the substrate, and its capacitance to SUB then falls to a quarter or less. They only
+    # keep fill away, so they are dropped.
     for index in layout.layer_indexes():
-        if layout.get_info(index).layer == BOUNDARY_LAYER:
+        info = layout.get_info(index)
+        if info.layer == BOUNDARY_LAYER or info.datatype == NOFILL_DATATYPE:
             layout.clear_layer(index)
 
     while True:

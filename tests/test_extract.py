@@ -181,6 +181,40 @@ def test_cut_splits_the_loop(tmp_path):
     assert hashlib.sha256(gds.read_bytes()).hexdigest() == before
 
 
+def substrate_capacitance(text, net):
+    return sum(float(line[3].rstrip("f")) for line in elements(text)
+               if line[0].startswith("C") and sorted(line[1:3]) == sorted([net, "SUB"]))
+
+
+def test_nofill_under_the_coil_leaves_its_capacitance(tmp_path):
+    # Magic reads nofill as an obstruction that shields the winding, so the step drops it.
+    found = {}
+    for nofill in (False, True):
+        gds = coil_layouts.write(tmp_path / f"loop_{nofill}.gds", "loop_case", nofill=nofill)
+        out = extract("loop_case", gds, CASES / "loop_case.spice",
+                      tmp_path / f"loop_{nofill}.spice", cuts=loop_cuts())
+        found[nofill] = substrate_capacitance(out.read_text(), "LA")
+    assert found[False] > 1.0
+    assert found[True] == pytest.approx(found[False], rel=0.01)
+
+
+def test_coil_capacitance_against_the_model(tmp_path):
+    # Magic's capacitance of the QVCO coil's LA half and lead against the model's oxide
+    # capacitance at LA, which pre_layout = 0 hands over to Magic.
+    from fuslc.inductor_model import Inductor
+    from fuslc.library import QVCO_COIL as coil
+
+    build = ROOT / "build"
+    coil.built_gds(build)
+    out = extract_cell(coil, build, tmp_path / f"{coil.name}.spice")
+    magic = substrate_capacitance(out.read_text(), "LA") * 1e-15
+    model = Inductor("inductor3", w=coil.w, s=coil.s, d=coil.d, turns=coil.turns,
+                     lead_l=coil.lead_l, lead_w=coil.lead_w, tap_l=coil.tap_l,
+                     tap_w=coil.tap_w).end_capacitance
+    print(f"LA to SUB: Magic {magic * 1e15:.2f} fF, model {model * 1e15:.2f} fF")
+    assert magic == pytest.approx(model, rel=0.2)
+
+
 def test_tap_cuts_give_three_nets(tap_netlist):
     lines = elements(tap_netlist)
     assert lines[0][:6] == ["x1_XL1", "LA", "x1_C", "LB", "SUB", "inductor3"]

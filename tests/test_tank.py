@@ -12,7 +12,7 @@ from fuslc.extract import extract_cell
 from fuslc.inductor_model import Inductor
 from fuslc.kit import ParameterError, pdk_root
 from fuslc.library import PRIMITIVES, QVCO_COIL, TANK_VARACTOR, C2
-from fuslc.measure.tank import read_impedance, resonance
+from fuslc.measure.tank import report
 
 ROOT = Path(__file__).parents[1]
 BENCH = ROOT / "benches" / "tank.sp"
@@ -94,7 +94,7 @@ def tank(tmp_path_factory):
 def measured(tank):
     cell, folder, netlist = tank
     simulate(folder, netlist, cell.name, bench_body(cell))
-    return resonance(read_impedance((folder / "tank.dat").read_text()))
+    return report((folder / "tank.dat").read_text())
 
 
 def differential_inductance(model):
@@ -108,7 +108,8 @@ def coil_model(coil):
                     tap_w=coil.tap_w, pre_layout=0)
 
 
-def capacitance_without_coil(tank, frequency):
+def coil_free_admittance(tank, frequency):
+    """P to N admittance of our netlist with the coil line taken out, tap open."""
     cell, folder, netlist = tank
     text = netlist.read_text()
     coil_lines = [line for line in text.splitlines() if re.search(r"\binductor[23]\b", line)]
@@ -116,46 +117,83 @@ def capacitance_without_coil(tank, frequency):
     bare = folder / "bare.spice"
     bare.write_text(text.replace(coil_lines[0] + "\n", ""))
     stdout = simulate(folder, bare, cell.name, [
-        f"Xtank p n c 0 {cell.name}", "Vtap c 0 dc 0", "Idrive n p dc 0 ac 1",
+        f"Xtank p n c 0 {cell.name}", "Rtap c 0 1e9", "Rp p 0 1e9", "Idrive n p dc 0 ac 1",
         ".control", f"ac lin 1 {frequency:g} {frequency:g}",
-        "let y = 1/(v(p) - v(n))", "print imag(y)", "quit", ".endc"])
-    match = re.search(r"imag\(y\)\s*=\s*(\S+)", stdout)
-    if not match:
+        "let y = 1/(v(p) - v(n))", "print real(y) imag(y)", "quit", ".endc"])
+    real = re.search(r"real\(y\)\s*=\s*(\S+)", stdout)
+    imaginary = re.search(r"imag\(y\)\s*=\s*(\S+)", stdout)
+    if not real or not imaginary:
         pytest.fail(f"no admittance in {stdout[-1000:]}")
-    return float(match.group(1)) / (2 * math.pi * frequency)
+    return complex(float(real.group(1)), float(imaginary.group(1)))
 
 
+def hand_resonance(tank, model, frequency):
+    capacitance = coil_free_admittance(tank, frequency).imag / (2 * math.pi * frequency)
+    return 1 / (2 * math.pi * math.sqrt(differential_inductance(model) * capacitance)) / 1e9
+
+
+def without_leads(coil):
+    return coil_model(type(coil)(d=coil.d, w=coil.w, s=coil.s, tap=True, lead_l=0.0,
+                                 lead_w=coil.lead_w, tap_l=0.0, tap_w=coil.tap_w))
+
+
+# The open-tap copy is the plain differential tank of the formula.
 def test_resonance_matches_the_hand_calculation(tank, measured):
     cell = tank[0]
-    frequency = measured["f0_ghz"] * 1e9
-    inductance = differential_inductance(coil_model(cell.inductor))
-    capacitance = capacitance_without_coil(tank, frequency)
-    hand = 1 / (2 * math.pi * math.sqrt(inductance * capacitance))
-    print(f"f0 {measured['f0_ghz']:.3f} GHz, Q {measured['q']:.2f}, L {inductance * 1e12:.2f} pH, "
-          f"C {capacitance * 1e15:.2f} fF, hand {hand / 1e9:.3f} GHz")
-    assert measured["f0_ghz"] == pytest.approx(hand / 1e9, rel=AGREE)
+    model = coil_model(cell.inductor)
+    hand = hand_resonance(tank, model, measured["open_f0_ghz"] * 1e9)
+    print(f"open tap: f0 {measured['open_f0_ghz']:.3f} GHz, hand {hand:.3f} GHz, "
+          f"L {differential_inductance(model) * 1e12:.2f} pH")
+    assert measured["open_f0_ghz"] == pytest.approx(hand, rel=AGREE)
 
 
 def test_hand_calculation_sees_a_doubled_inductance(tank, measured):
     cell = tank[0]
-    frequency = measured["f0_ghz"] * 1e9
+    frequency = measured["open_f0_ghz"] * 1e9
+    capacitance = coil_free_admittance(tank, frequency).imag / (2 * math.pi * frequency)
     inductance = 2 * differential_inductance(coil_model(cell.inductor))
-    hand = 1 / (2 * math.pi * math.sqrt(inductance * capacitance_without_coil(tank, frequency)))
-    assert measured["f0_ghz"] != pytest.approx(hand / 1e9, rel=AGREE)
+    hand = 1 / (2 * math.pi * math.sqrt(inductance * capacitance)) / 1e9
+    assert measured["open_f0_ghz"] != pytest.approx(hand, rel=AGREE)
+
+
+def test_hand_calculation_sees_a_coil_without_its_leads(tank, measured):
+    hand = hand_resonance(tank, without_leads(tank[0].inductor), measured["open_f0_ghz"] * 1e9)
+    assert measured["open_f0_ghz"] != pytest.approx(hand, rel=AGREE)
+
+
+def test_q_matches_the_coil_and_the_rest_in_parallel(tank, measured):
+    # 1/Q = 1/Q_C + 1/Q_L, with Q_C from the netlist without the coil and Q_L from the model
+    cell = tank[0]
+    frequency = measured["open_f0_ghz"] * 1e9
+    admittance = coil_free_admittance(tank, frequency)
+    _, _, coil_q = coil_model(cell.inductor).figures("LA", ("LB", "B"), frequency)
+    hand = 1 / (admittance.real / admittance.imag + 1 / coil_q)
+    print(f"open tap: Q {measured['open_q']:.2f}, Q_C {admittance.imag / admittance.real:.2f}, "
+          f"Q_L {coil_q:.2f}, hand {hand:.2f}")
+    assert measured["open_q"] == pytest.approx(hand, rel=0.05)
+
+
+def test_q_compare_sees_a_lossless_coil(tank, measured):
+    cell = tank[0]
+    frequency = measured["open_f0_ghz"] * 1e9
+    admittance = coil_free_admittance(tank, frequency)
+    assert measured["open_q"] != pytest.approx(admittance.imag / admittance.real, rel=0.05)
+
+
+# The grounded tap couples the differential resonance to the common-mode one nearby, because the
+# varactor's junctions sit on N only, so the same formula holds that copy less tightly.
+def test_grounded_tap_resonance_within_the_band(tank, measured):
+    hand = hand_resonance(tank, coil_model(tank[0].inductor), measured["f0_ghz"] * 1e9)
+    print(f"grounded tap: f0 {measured['f0_ghz']:.3f} GHz, hand {hand:.3f} GHz, "
+          f"common mode {measured['cm_f0_ghz']:.3f} GHz")
+    assert measured["f0_ghz"] == pytest.approx(hand, rel=AGREE)
 
 
 # LISTED MISS
-# The tap is grounded as in the QVCO, and the varactor puts its junctions on N only, so the two
-# halves see different capacitance to VSS and the resonance sits 1.4 % above the hand value. The
-# 20 um leads move the hand value by 4.3 %, which leaves them 2.8 % from the resonance, inside the
-# 3 % band.
-@pytest.mark.xfail(strict=True, reason="listed miss: the 3 % band cannot see the 20 um leads")
-def test_hand_calculation_sees_a_coil_without_its_leads(tank, measured):
-    cell = tank[0]
-    frequency = measured["f0_ghz"] * 1e9
-    bare_coil = coil_model(type(cell.inductor)(
-        d=cell.inductor.d, w=cell.inductor.w, s=cell.inductor.s, tap=True, lead_l=0.0,
-        lead_w=cell.inductor.lead_w, tap_l=0.0, tap_w=cell.inductor.tap_w))
-    capacitance = capacitance_without_coil(tank, frequency)
-    hand = 1 / (2 * math.pi * math.sqrt(differential_inductance(bare_coil) * capacitance))
-    assert measured["f0_ghz"] != pytest.approx(hand / 1e9, rel=AGREE)
+# With the tap grounded the resonance sits 1.4 % above the hand value, and the 20 um leads move
+# the hand value by 4.3 %, which leaves them inside the 3 % band.
+@pytest.mark.xfail(strict=True, reason="listed miss: with the tap grounded the 3 % band cannot "
+                                       "see the 20 um leads")
+def test_grounded_tap_compare_sees_a_coil_without_its_leads(tank, measured):
+    hand = hand_resonance(tank, without_leads(tank[0].inductor), measured["f0_ghz"] * 1e9)
+    assert measured["f0_ghz"] != pytest.approx(hand, rel=AGREE)

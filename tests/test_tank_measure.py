@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from fuslc.measure import MeasureError
-from fuslc.measure.tank import read_impedance, resonance
+from fuslc.measure.tank import read_impedance, report, resonance
 
 CASES = Path(__file__).parent / "cases"
 
@@ -43,8 +43,9 @@ def test_halving_the_capacitance_raises_the_resonance_by_root_two():
     assert high / low == pytest.approx(math.sqrt(2), rel=1e-4)
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 def test_ngspice_sweep_of_a_known_tank(tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
     deck = tmp_path / "rlc_tank.sp"
     shutil.copy(CASES / "rlc_tank.sp", deck)
     subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, check=True,
@@ -105,3 +106,29 @@ def test_missing_file_fails(tmp_path, capsys):
     from fuslc.measure.tank import main
     assert main([str(tmp_path / "tank.dat")]) == 1
     assert "was not written" in capsys.readouterr().err
+
+
+# THE BENCH'S THREE COPIES
+def test_report_names_the_figures_of_each_copy():
+    rows = [parallel_rlc(250.0, 100e-12, c).splitlines() for c in (70e-15, 35e-15, 140e-15)]
+    text = "\n".join(" ".join([a] + b.split()[1:] + c.split()[1:])
+                     for a, b, c in zip(*rows)) + "\n"
+    figures = report(text)
+    assert figures["f0_ghz"] == pytest.approx(hand(250.0, 100e-12, 70e-15)[0], rel=1e-4)
+    assert figures["open_f0_ghz"] == pytest.approx(hand(250.0, 100e-12, 35e-15)[0], rel=1e-4)
+    assert figures["cm_f0_ghz"] == pytest.approx(hand(250.0, 100e-12, 140e-15)[0], rel=1e-4)
+
+
+def test_report_names_the_copy_without_a_resonance():
+    rows = [parallel_rlc(250.0, 100e-12, 70e-15).splitlines(),
+            parallel_rlc(250.0, 100e-12, 70e-15).splitlines(),
+            parallel_rlc(250.0, 100e-12, 7e-15).splitlines()]
+    text = "\n".join(" ".join([a] + b.split()[1:] + c.split()[1:])
+                     for a, b, c in zip(*rows)) + "\n"
+    with pytest.raises(MeasureError, match="zcm: 0 resonances"):
+        report(text)
+
+
+def test_report_refuses_a_missing_copy():
+    with pytest.raises(MeasureError, match="expected 7"):
+        report(parallel_rlc(250.0, 100e-12, 70e-15))

@@ -4,27 +4,37 @@ import sys
 from . import MeasureError, run
 
 
-def read_impedance(text):
-    """Rows of the bench's `wrdata`: frequency, then the differential impedance (re, im)."""
+# Impedances written by the bench, in this order, and the prefix of each one's figures
+COLUMNS = (("z", ""), ("zopen", "open_"), ("zcm", "cm_"))
+
+
+def read_impedance(text, count=1):
+    """Rows of the bench's `wrdata`: frequency, then each impedance (re, im).
+
+    Returns one list of (frequency, re, im) rows for each impedance.
+    """
+    width = 1 + 2 * count
     rows = []
     for number, line in enumerate(text.splitlines(), 1):
         if not line.strip():
             continue
         fields = line.split()
-        if len(fields) != 3:
-            raise MeasureError(f"line {number}: {len(fields)} fields, expected 3: {line!r}")
+        if len(fields) != width:
+            raise MeasureError(f"line {number}: {len(fields)} fields, expected {width}: {line!r}")
         try:
             values = [float(v) for v in fields]
         except ValueError:
             raise MeasureError(f"line {number}: not a number: {line!r}") from None
         if not all(math.isfinite(v) for v in values):
             raise MeasureError(f"line {number}: not finite: {line!r}")
-        rows.append(tuple(values))
+        rows.append(values)
     if len(rows) < 3:
         raise MeasureError(f"{len(rows)} frequencies, too few for a resonance")
     if any(later[0] <= earlier[0] for earlier, later in zip(rows, rows[1:])):
         raise MeasureError("frequencies do not rise")
-    return rows
+    tables = [[(row[0], row[1 + 2 * index], row[2 + 2 * index]) for row in rows]
+              for index in range(count)]
+    return tables[0] if count == 1 else tables
 
 
 def crossing(x1, y1, x2, y2, level):
@@ -66,8 +76,19 @@ def resonance(rows):
     return {"f0_ghz": f0 / 1e9, "q": f0 / (upper - lower), "rp_ohm": resistance}
 
 
+def report(text):
+    figures = {}
+    for (column, prefix), rows in zip(COLUMNS, read_impedance(text, len(COLUMNS))):
+        try:
+            found = resonance(rows)
+        except MeasureError as error:
+            raise MeasureError(f"{column}: {error}") from None
+        figures.update({prefix + name: value for name, value in found.items()})
+    return figures
+
+
 def main(argv=None):
-    return run("tank", argv, lambda text: resonance(read_impedance(text)))
+    return run("tank", argv, report)
 
 
 if __name__ == "__main__":

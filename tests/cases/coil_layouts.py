@@ -4,6 +4,8 @@ LAYERS = {
     "activ": (1, 0), "cont": (6, 0), "metal1": (8, 0), "metal1_text": (8, 25), "psd": (14, 0),
     "ind": (27, 0), "topmetal2": (134, 0), "topmetal2_text": (134, 25),
 }
+# Fill blockage that the kit's coil keeps under its marker: Activ, GatPoly, Metal1 to TopMetal2
+NOFILL = [(1, 23), (5, 23), (8, 23), (10, 23), (30, 23), (50, 23), (67, 23), (126, 23), (134, 23)]
 
 # Square TopMetal2 loop 30 um across and 3 um wide, open at the middle of its bottom side
 LOOP = [(0, 0, 13.5, 3), (16.5, 0, 30, 3), (0, 27, 30, 30), (0, 0, 3, 30), (27, 0, 30, 30)]
@@ -19,7 +21,7 @@ TIE = {"activ": (40, 0, 42, 2), "psd": (39.7, -0.3, 42.3, 2.3), "cont": (40.92, 
        "metal1": (40.5, 0.5, 41.5, 1.5)}
 
 
-def write(path, top, tap=False, labels=None):
+def write(path, top, tap=False, labels=None, nofill=False):
     """A coil cell holding the loop, placed in TOP with its pins labelled in TOP."""
     layout = db.Layout()
     layout.dbu = 0.001
@@ -31,6 +33,9 @@ def write(path, top, tap=False, labels=None):
     for rect in LOOP + list(LEADS.values()) + ([TAP] if tap else []):
         box(coil, "topmetal2", rect)
     box(coil, "ind", (-5, -15, 35, 50))
+    if nofill:
+        for layer in NOFILL:
+            coil.shapes(layout.layer(*layer)).insert(db.DBox(-5, -15, 35, 50))
 
     cell = layout.create_cell(top)
     cell.insert(db.DCellInstArray(coil.cell_index(), db.DTrans()))
