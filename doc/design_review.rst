@@ -397,11 +397,13 @@ They take rows 30 to 33 here.
        through the instance parameters ``lead_l``, ``lead_w``, ``tap_l`` and ``tap_w``, written
        the same way in the schematic and in our extraction. What stays outside (the coupling
        wires) is bounded by the floorplan rule of the plan, a frequency ratio of 1.069 or less.
-     - The inductor cells with leads and the tank test cell on our extraction
-       (``signoff run signoff/primitives.toml``); tests/test_inductor_model.py (lead L against a
-       hand-calculated bar); tests/test_extract.py (the instance line keeps the lead parameters);
-       tests/test_tank.py (resonance against 1/(2 pi sqrt(L C)) with the leads in L). The
-       floorplan rule and the leads run are not built yet (QVCO).
+     - The inductor cells with leads and the tank test cell pass drc, lvs and pex on our
+       extraction (``signoff run signoff/primitives.toml``); tests/test_inductor_model.py (lead L
+       against a hand-calculated bar); tests/test_extract.py (the instance line keeps the lead
+       parameters); tests/test_tank.py runs the tank bench at tt and holds the open-tap resonance
+       to 1/(2 pi sqrt(L C)) with the leads in L, and fails without them. The sign-off itself
+       does not run the tank bench, because no locked row uses it. The floorplan rule and the
+       leads run are not built yet (QVCO).
    * - 31 (B)
      - Our own extraction wrote sg13_lv_nmos without pre_layout, so the model kept its default of
        1 and counted the overlap and fringe capacitance twice. One w = 2 um finger read 4.61 fF
@@ -427,3 +429,72 @@ They take rows 30 to 33 here.
      - The start-up bench starts from the tail enable with VB and VCB settled, or the filters
        carry a power-on bypass, and the bench reports VB and VCB when it measures.
      - Not built yet (start-up bench).
+
+The inductor, its model and our own extraction
+----------------------------------------------
+
+The change reviewed here is step 3 of the plan at commit bb34aee: the spiral inductor with its
+leads, its lumped model and the generated model file, our own Magic extraction with its mends,
+the tank test cell composed of our own cells with its bench, and the build of a cell after the
+cells it places. One reviewer who had no part in it got the issue, the plan, the locked limits and
+the project's rules. It worked cases with a clean-clone .ci/run on 2 cores (8 min 46 s, 10.3 CPU
+minutes, SIGNOFF OPEN on the listed mirror row only), the whole sign-off, 20,000 random inductor
+parameter sets given to the primitive and the model, DRC, LVS and pex of ten random accepted
+coils, its own ngspice decks of the model and of the tank, and planted errors in copies of the
+model and the netlist. It reported four faults. Each was checked and fixed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 30 20
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 34
+     - Our extraction lost most of the coil's capacitance. Magic reads the keep-out's nofill
+       layers as obstructions that shield the winding, and pre_layout = 0 had zeroed the
+       model's oxide capacitance. The QVCO coil's LA half read 2.19 fF to SUB against 8.62 fF
+       without nofill and 10.26 fF in the model, and the tank ran 3.9 % high (61.03 GHz against
+       58.64 GHz at tt), the size of row 31.
+     - high
+     - Our extraction drops every nofill layer (datatype 23) before Magic reads the layout. The
+       hand-made coil of the tests carries the nofill layers.
+     - tests/test_extract.py (the hand-made loop gives the same LA to SUB capacitance with and
+       without nofill, within 1 %; the QVCO coil's LA to SUB capacitance against the model's
+       oxide capacitance at LA, within 20 %)
+   * - 35
+     - With the tap grounded the tank's differential resonance (61.03 GHz) lay 1 % from its
+       common-mode one (61.66 GHz), and the varactor's junctions on N coupled the two. The
+       bench's Q (16.95) was not the tank's (13.8 by 1/(1/Q_C + 1/Q_L), 13.70 with the tap
+       open) and swung from 11.0 to 24.2 over the corners. Q had no hand compare, and the
+       coupled mode is what hid the leads from the 3 % band.
+     - medium
+     - The bench runs three copies: tap grounded (the QVCO's case), tap open (the plain
+       differential tank) and the common mode. The hand compares hold the open copy's
+       resonance to 1/(2 pi sqrt(L C)) and its Q to 1/(1/Q_C + 1/Q_L).
+     - tests/test_tank.py (57.830 GHz against 57.860 GHz, Q 14.16 against 14.41; both fail with
+       L doubled, the leads left out or a lossless coil); the tap-grounded leads case stays a
+       listed miss
+   * - 36
+     - The sign-off never ran the tank bench ("not run, as no row uses them: tank"), while the
+       notes named it as covering the resonance and printed figures without their command.
+     - low
+     - The notes say that the sign-off does not run the bench and why, and give the figures of
+       ``signoff sim`` with the commit. tests/test_tank.py runs the deck on every test run.
+     - doc/primitives.rst (Tank test cell), row 30
+   * - 37
+     - tests/test_tank_measure.py skipped its ngspice case when ngspice was missing, so a check
+       that could not run passed.
+     - low
+     - The case fails when ngspice is not on PATH.
+     - tests/test_tank_measure.py
+
+Checked and sound in the same turn: the model accepts every one of 5,548 accepted coils out of
+20,000 random draws; ten random accepted coils passed drc, lvs and pex; the SPICE model equals
+the Python equations to four digits; every figure in doc/inductor_model.rst was reproduced by
+``python -m fuslc.inductor_model --report``; the tank compare catches a swapped tap or lead
+coupling, a doubled half coil and dropped leads, while a coil left at pre_layout = 1 is caught by
+the extraction tests instead; the unit tests take 4 min 13 s on 2 cores, 80 s of it the refit of
+the tap coupling.

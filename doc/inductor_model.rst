@@ -233,9 +233,17 @@ pre_layout
 
 With ``pre_layout=1`` (the schematic) the model holds the oxide capacitance, the lead coupling and
 the underpass overlap. With ``pre_layout=0`` (our extraction) those capacitors are zero, because
-Magic extracts the same capacitance as wiring of the cut coil, and L and R stay. The substrate
+Magic extracts the capacitance of the cut coil as wiring, and L and R stay. The substrate
 resistors stay as well, but with no oxide capacitor in front of them they carry no current. This
 mirrors what ``pre_layout=0`` does on the kit's MOS models.
+
+The two forms hold about the same capacitance. For the QVCO candidate coil
+(``ind3_d50_w5_s2p1_n1_l20_lw5_t10_tw5``) Magic gives 8.62 fF from LA to SUB and 1.94 fF from LA
+to LB, where the model holds 10.26 fF of oxide capacitance at LA and 1.26 fF between the leads
+(tests/test_extract.py at commit b74e760 holds the first pair within 20 %). Magic reaches these
+figures only with the keep-out's nofill layers dropped before it reads the layout. It takes them
+as obstructions that shield the winding, and with them the LA half read 2.19 fF. The extracted
+form loses the substrate resistance, so its coil loss is a little optimistic.
 
 Tap coupling
 ------------

@@ -641,8 +641,10 @@ The step runs on every sign-off cell, not only on those with an inductor.
 
 For one cell the step does the following.
 
-- KLayout reads build/gds/CELL.gds, drops every text below the top cell and the prBoundary layer,
-  and flattens everything except the coil cells that ``Cell.coil_cuts()`` names. Magic builds an
+- KLayout reads build/gds/CELL.gds, drops every text below the top cell, the prBoundary layer
+  and the nofill layers (datatype 23), and flattens everything except the coil cells that
+  ``Cell.coil_cuts()`` names. Magic reads nofill as obstructions that shield the metal above
+  them from the substrate, and a coil's keep-out is covered with it. Magic builds an
   rppd from its body and the EXTBlock that is added over it in another cell, and it joins such
   layers only within one cell, so it must read a flat layout. It also reports a second
   prBoundary shape in one cell as a read error.
@@ -781,15 +783,18 @@ printed digits.
   the unit figures of the run without our netlist (unit_c_max_ff 4.0381, unit_c_min_ff 2.1426,
   unit_q_min 7.9268).
 
-The inductor path was run on hand-made layouts only, because no sign-off cell holds an inductor
-yet. tests/cases/coil_layouts.py writes a 30 um TopMetal2 loop, open at the bottom, in a coil
+The inductor path was first run on hand-made layouts, before any sign-off cell held an
+inductor. tests/cases/coil_layouts.py writes a 30 um TopMetal2 loop, open at the bottom, in a coil
 cell with its leads, a substrate tie and labels in the top cell, and a second loop with a tap at
 the top. One cut splits the first loop into LA and LB, and two cuts split the second into LA, LB
 and the tap net ``x1_C``. The inductor lines come out with pre_layout = 0, and an uncut loop or a
 missing LB label fails. A probe check (``fuslc.extract.missing_probes``) reads every ``v()`` and
 ``i()`` of a bench into an instance of a cell with its own netlist and looks the flattened name
-up there. It runs on every bench of ``signoff/*.toml`` whose cell names our netlist, which is none
-yet, and on a hand-made bench of the tapped loop.
+up there. It runs on every bench of ``signoff/*.toml`` whose cell names our netlist, which is now the
+tank bench, and on a hand-made bench of the tapped loop. The hand-made coil is also drawn with the
+kit's nofill layers over its keep-out, and its LA to SUB capacitance must stay within 1 % of the
+same coil without them. The ten inductor cells and the tank test cell are signed off on this
+step (Spiral inductor, Tank test cell).
 
 Limits
 ~~~~~~
@@ -1879,60 +1884,113 @@ drops to the ring through two via stacks. These wires lie beyond the coil's pins
 does not carry their inductance.
 
 The cell is signed off on our own extraction (``extracted`` in signoff/primitives.toml). The
-tank bench (benches/tank.sp) grounds the tap, drives P against N with 1 A of AC current from
-30 GHz to 110 GHz, and ``fuslc.measure.tank`` reads the resonance where the reactance turns from
-inductive to capacitive, the resistance there, and Q as the resonance over the half-power
-bandwidth. Both sides of the varactor sit at 0 V, so its gate-to-channel voltage is 0 V.
+tank bench (benches/tank.sp) drives three copies of the cell with 1 A of AC current from 30 GHz
+to 110 GHz, and ``fuslc.measure.tank`` reads for each the resonance where the reactance turns
+from inductive to capacitive, the resistance there, and Q as the resonance over the half-power
+bandwidth. Every node sits at 0 V, so the varactor's gate-to-channel voltage is 0 V.
 
-The sign-off runs no bench that no row uses, and the locked limits hold no tank row, so the
-figures below come from ``signoff sim signoff/primitives.toml tank --corner CORNER`` (with
-``--schematic`` for the schematic form) at commit bb34aee. The extracted form is our own
-extraction, on which ``signoff run signoff/primitives.toml`` passed drc, lvs and pex for the tank
-and all ten coils at the same commit.
+.. list-table:: Copies in the tank bench
+   :header-rows: 1
 
-.. list-table:: Tank resonance and Q, gate-to-channel voltage 0 V
+   * - copy
+     - tap
+     - drive
+     - figures
+   * - ``Xtank``
+     - grounded, as the QVCO holds it at VCC
+     - P against N
+     - ``f0_ghz``, ``q``, ``rp_ohm``
+   * - ``Xopen``
+     - open (1 GOhm to ground for DC)
+     - P against N
+     - ``open_f0_ghz``, ``open_q``, ``open_rp_ohm``
+   * - ``Xcm``
+     - grounded
+     - P and N together
+     - ``cm_f0_ghz``, ``cm_q``, ``cm_rp_ohm``
+
+The sign-off runs no bench that no row uses, and the locked limits hold no tank row, so
+``signoff run`` reports the bench as not run. The figures below come from
+``signoff sim signoff/primitives.toml tank --corner CORNER`` (with ``--schematic`` for the
+schematic form) at commit b74e760, and tests/test_tank.py runs the same deck at tt on every test
+run. ``signoff run signoff/primitives.toml`` passed drc, lvs and pex for the tank and all ten
+coils at commit bb34aee, before the nofill fix below.
+
+.. list-table:: Tank resonance (GHz) and Q over the corners
    :header-rows: 1
 
    * - corner
-     - f0 extracted (GHz)
-     - Q extracted
-     - f0 schematic (GHz)
-     - Q schematic
+     - tap grounded, extracted
+     - tap open, extracted
+     - common mode, extracted
+     - tap grounded, schematic
+     - tap open, schematic
    * - tt
-     - 61.03
-     - 16.9
-     - 57.93
-     - 9.4
+     - 58.64, Q 15.3
+     - 57.83, Q 14.2
+     - 59.20
+     - 57.93, Q 9.4
+     - 57.88, Q 12.1
    * - slow_hot
-     - 59.33
-     - 18.3
-     - 56.87
-     - 7.6
+     - 57.15, Q 17.6
+     - 56.44, Q 12.5
+     - 57.14
+     - 56.87, Q 7.6
+     - 56.58, Q 11.1
    * - fast_cold
-     - 62.58
-     - 11.0
-     - 59.17
-     - 11.1
+     - 59.91, Q 10.8
+     - 59.27, Q 15.4
+     - 61.50
+     - 59.17, Q 11.1
+     - 59.21, Q 12.6
    * - slow_cold
-     - 59.35
-     - 24.1
-     - 56.67
-     - 8.5
+     - 57.18, Q 23.2
+     - 56.43, Q 15.4
+     - 57.22
+     - 56.67, Q 8.5
+     - 56.53, Q 13.3
 
-The extracted tank runs 3 GHz to 4 GHz above its schematic, because the varactor fingers lose
-their overlap capacitance to lossless wiring at pre_layout = 0 (Own extraction). The same move
-raises Q. The coil alone has Q = 32 at 60 GHz, so the varactor sets the tank's loss. At 0 V the
-fingers sit on the steep part of their C-V curve, where their loss peaks, and the threshold of
-each corner moves them along it, so Q does not follow the corners in order.
+With the tap grounded the differential resonance lies within 1.4 % of the common-mode one, and
+the two couple, because the varactor's junctions sit on N only and the two sides see different
+capacitance to VSS. The tap-grounded Q then swings from 10.8 to 23.2 over the corners, while the
+open tap gives 12.5 to 15.4. The tap-grounded figure is what the QVCO sees. The open copy is the
+plain differential tank, and the hand compares hold it.
 
-The hand compare (tests/test_tank.py) takes L from the model's equations for the coil and its
-leads (113.6 pH with pre_layout = 0) and C from our extracted netlist with the coil taken out,
-read at the resonance (61.56 fF at tt). 1/(2 pi sqrt(L C)) is 60.18 GHz, 1.4 % under the
-simulated 61.03 GHz, inside the 3 % asked. The same compare with L doubled fails. With the tap
-grounded the two sides see different capacitance to VSS, because the varactor's junctions sit
-on N only, and that is what moves the resonance off the hand value. So the compare cannot see
-the leads: without them the hand value rises by 4.3 % and still lands 2.8 % from the
-resonance. That case stays in the tests as a listed miss.
+The hand compares (tests/test_tank.py, at tt) take L from the model's equations for the coil and
+its leads (113.6 pH at pre_layout = 0) and the admittance from our extracted netlist with the
+coil line taken out, read at the resonance.
+
+.. list-table:: Hand compares at tt, commit b74e760
+   :header-rows: 1
+
+   * - figure
+     - simulated
+     - hand
+     - band
+   * - open-tap resonance, 1/(2 pi sqrt(L C))
+     - 57.830 GHz
+     - 57.860 GHz
+     - 3 %
+   * - open-tap Q, 1/(1/Q_C + 1/Q_L), Q_C = 26.46 without the coil, Q_L = 31.63 from the model
+     - 14.16
+     - 14.41
+     - 5 %
+   * - tap-grounded resonance
+     - 58.634 GHz
+     - 57.867 GHz
+     - 3 %
+
+The compares fail, as they must, with L doubled, with the coil's leads left out of L (the hand
+value then rises by 4.3 %), and with a lossless coil in the Q compare. The tap-grounded compare
+cannot see the leads, because its resonance already sits 1.3 % above the hand value, and that
+case stays in the tests as a listed miss.
+
+The first whole run of this cell found that our extraction lost most of the coil's capacitance.
+Magic reads the nofill layers of the keep-out as obstructions that shield the winding from the
+substrate, so the QVCO coil's LA half read 2.19 fF to SUB against 8.62 fF without them, and the
+tank resonated 4 % high (61.03 GHz at tt with the tap grounded). Our extraction now drops the
+nofill layers (Own extraction), and a test holds the coil's LA to SUB capacitance to the
+model's oxide capacitance at LA (8.62 fF against 10.26 fF, inside 20 %).
 
 Guard ring check
 ----------------

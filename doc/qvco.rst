@@ -35,7 +35,11 @@ Tank and leads
   7.7 pH of this coil, so a tank on it may run about 3 % above its simulated frequency, and the
   tank study must leave room for that.
 - The tank test cell (doc/primitives.rst) puts this coil with ten 2 um fingers and two 7 um C2
-  capacitors at 59.3 GHz to 62.6 GHz over the four corners after our extraction.
+  capacitors at 57.15 GHz to 59.91 GHz over the four corners after our extraction, with the tap
+  grounded (``signoff sim signoff/primitives.toml tank`` at commit b74e760). With the tap
+  grounded and C2 to ground, the common-mode resonance lies within 1.5 % of the differential one,
+  and a side-to-side difference in capacitance couples them. The tank study must place the
+  common mode away from the oscillation or keep the two sides equal.
 - The varactor gate swing at VTUNE = 0.1 V is bounded in the tank study, because the DC |VGS| is
   close to 1 V at fast_cold and the thin-oxide row allows 1.32 V.
 

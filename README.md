@@ -95,7 +95,7 @@ Test cases that fail stay in the suite as expected failures and do not fail CI.
 | `tests/test_tools.py::test_magic_catches_a_label_off_its_metal[label_bad_layer.tcl]` | a label on a layer name the kit does not have passes the Magic runner |
 | `tests/test_extract.py::test_extracted_finger_matches_its_schematic` | our extracted varactor finger is 12 % low at Cmax and its Q is 75 % high against its schematic at 60 GHz, where 5 % is asked, because pre_layout = 0 moves the overlap capacitance out of the gate resistance's path (the sign-off's extraction gives the same figures) |
 | `tests/test_ringcheck.py::test_device_inside_its_own_tie_frame_only_is_reported` | an npn whose closed substrate tie frame is drawn in a cell above the one that holds its TRANS shape counts as enclosed with no guard ring around it (the kit's npn13G2 draws both in one cell, which the check reports) |
-| `tests/test_tank.py::test_hand_calculation_sees_a_coil_without_its_leads` | the tank's resonance on our extraction sits 1.4 % above 1/(2 pi sqrt(L C)) because its two sides carry different capacitance to VSS with the tap grounded, so a hand value without the 20 um leads (4.3 % higher) still lands 2.8 % from it, inside the 3 % band |
+| `tests/test_tank.py::test_grounded_tap_compare_sees_a_coil_without_its_leads` | with the tap grounded the tank's resonance on our extraction sits 1.3 % above 1/(2 pi sqrt(L C)), because the common-mode resonance lies close by and the varactor's junctions on N couple the two, so a hand value without the 20 um leads (4.3 % higher) still lands inside the 3 % band; the open-tap compare sees them |
 | `tests/test_inductor_model.py::test_inductance_with_pcell_leads_against_kit_estimate[inductor2]` | the kit's default inductor2 with the PCell's 30 um leads is 39.8 pH by the model and 39.7 pH by the segment sum, 19.6 % above the kit's 33.3 pH and outside the 15 % bar |
 | `tests/test_inductor_model.py::test_wheeler_against_segment_sum[small]` | the kit's default inductor2 (one turn, d = 15.48 um, w = 2 um) sums to 23.5 pH by segments against 35.2 pH by Wheeler, 33 % below and outside the 10 % bar, which is why one turn takes the ring formula |
 | `tests/test_inductor_model.py::test_wheeler_against_segment_sum[qvco]` | a one-turn inductor2 of 100 pH by Wheeler (d = 43.35 um, w = 5 um) sums to 83.6 pH by segments, 16 % below |
