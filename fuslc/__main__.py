@@ -5,7 +5,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from .kit import ParameterError, ToolError
-from .library import PRIMITIVES, cell_names
+from .library import PRIMITIVES, cell_names, sign_off_cells
 
 
 def main(argv=None):
@@ -27,10 +27,7 @@ def main(argv=None):
             for cell in PRIMITIVES:
                 cell.write_views(Path(args.out))
         elif args.command == "build":
-            chosen = [cell for cell in PRIMITIVES if not args.cells or cell.name in args.cells]
-            unknown = set(args.cells) - {cell.name for cell in chosen}
-            if unknown:
-                raise ParameterError(f"unknown cells: {sorted(unknown)}")
+            chosen = sign_off_cells(args.cells) if args.cells else list(PRIMITIVES)
             # A whole build starts the xschem views afresh, so a cell that left the library
             # cannot linger there and reach the rebuilt check.
             if not args.cells:

@@ -685,7 +685,7 @@ def own_extractions(config):
 
 
 def main(argv=None):
-    from .library import PRIMITIVES
+    from .library import sign_off_cells
 
     parser = argparse.ArgumentParser(prog="fuslc.extract")
     parser.add_argument("--out", default="build/own")
@@ -698,12 +698,8 @@ def main(argv=None):
         targets = {name: Path(args.out) / f"{name}.spice" for name in args.cells}
         if args.config:
             targets.update(own_extractions(args.config))
-        cells = {cell.name: cell for cell in PRIMITIVES}
-        unknown = sorted(set(targets) - set(cells))
-        if unknown:
-            raise ParameterError(f"not sign-off cells: {unknown}")
-        for name, path in targets.items():
-            print(f"extracted {extract_cell(cells[name], args.build, path)}")
+        for cell in sign_off_cells(targets):
+            print(f"extracted {extract_cell(cell, args.build, targets[cell.name])}")
     except (ParameterError, ToolError) as error:
         print(f"fuslc.extract: {error}", file=sys.stderr)
         return 1

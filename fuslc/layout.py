@@ -73,6 +73,30 @@ def ring_sides(outer, width):
     ]
 
 
+# Magic's via areas keep their own border round the cuts, so each inset is the enclosure asked
+# of the upper and lower metal less that border.
+VIAS = {
+    "metal1": ("via1", 0.05),
+    "metal2": ("via2", 0.05),
+    "metal3": ("via3", 0.05),
+    "metal4": ("via4", 0.05),
+    "metal5": ("via5", 0.32),
+    "metal6": ("via6", 0.0),
+}
+STACK_METALS = ("metal1", "metal2", "metal3", "metal4", "metal5", "metal6", "metal7")
+
+
+def via_stack(script, pad, lower, upper):
+    """Metal pads from `lower` to `upper` on one rectangle, joined by every via between."""
+    levels = STACK_METALS[STACK_METALS.index(lower):STACK_METALS.index(upper) + 1]
+    for layer in levels:
+        script.paint(layer, pad)
+    for layer in levels[:-1]:
+        via, inset = VIAS[layer]
+        script.paint(via, pad.grown(-inset))
+
+
+
 class MagicScript:
     """Tcl for one cell, written in the order Magic must run it."""
 

@@ -1,6 +1,7 @@
 from .cells import (CapArray, CurrentMirror, GuardRingSample, HbtCrossPair, HbtDiffPair,
                     ResArray, SpiralInductor, VaractorArray)
 from .cells.tank import TankCell
+from .kit import ParameterError
 
 QVCO_COIL = SpiralInductor(d=50.0, w=5.0, s=2.1, tap=True, lead_l=20.0, lead_w=5.0, tap_l=10.0,
                            tap_w=5.0)
@@ -121,3 +122,11 @@ def cell_names(cells=PRIMITIVES):
     if len(set(names)) != len(names):
         raise ValueError(f"two cells share a name: {names}")
     return names
+
+
+def sign_off_cells(names):
+    """The sign-off cells of these names, in library order; every name must be one."""
+    unknown = sorted(set(names) - set(cell_names()))
+    if unknown:
+        raise ParameterError(f"not sign-off cells: {unknown}")
+    return [cell for cell in PRIMITIVES if cell.name in names]

@@ -8,7 +8,6 @@ from pathlib import Path
 from .kit import ToolError, xschem_symbol, xschemrc
 
 XSCHEM_HEADER = "v {{xschem version=3.4.7 file_version=1.2\n{note}\n}}\n"
-PIN_PATTERN = re.compile(r"^B 5 (\S+) (\S+) (\S+) (\S+) \{(.*)\}")
 # A pin record whose attribute block may run over several lines, as in the kit's inductor symbols
 PIN_RECORD = re.compile(r"^B 5 (\S+) (\S+) (\S+) (\S+) \{([^}]*)\}", re.M)
 PORT_DIRECTIONS = ("in", "out", "inout")
@@ -106,8 +105,8 @@ class Device:
     name: str
     nets: dict           # symbol pin to net
     properties: dict
-    reference: str = ""  # symbol path as the schematic names it
-    pins: dict = None    # pin name to pin centre
+    reference: str       # symbol path as the schematic names it
+    pins: dict           # pin name to pin centre
 
 
 @dataclass
@@ -196,12 +195,7 @@ def subckt_ports(spice_text, cell):
 
 
 def symbol_ports(symbol):
-    ports = []
-    for line in symbol.splitlines():
-        match = PIN_PATTERN.match(line)
-        if match:
-            ports.append(dict(re.findall(r"(\w+)=(\S+)", match.group(5)))["name"])
-    return ports
+    return list(symbol_pins(symbol))
 
 
 def schematic_ports(schematic):

@@ -168,11 +168,14 @@ def elements(text):
     return [line.split() for line in text.splitlines() if line[:1] in "XxCcRr"]
 
 
+def extract_loop(gds, out, **options):
+    return extract("loop_case", gds, CASES / "loop_case.spice", out, **options)
+
+
 def test_cut_splits_the_loop(tmp_path):
     gds = coil_layouts.write(tmp_path / "loop_case.gds", "loop_case")
     before = hashlib.sha256(gds.read_bytes()).hexdigest()
-    out = extract("loop_case", gds, CASES / "loop_case.spice", tmp_path / "loop_case.spice",
-                  cuts=loop_cuts())
+    out = extract_loop(gds, tmp_path / "loop_case.spice", cuts=loop_cuts())
     lines = elements(out.read_text())
     assert lines[0] == ("XL1 LA LB SUB inductor2 w=3u s=3u d=24u nr_r=1 lead_l=15u lead_w=3u "
                         "pre_layout=0").split()
@@ -191,8 +194,7 @@ def test_nofill_under_the_coil_leaves_its_capacitance(tmp_path):
     found = {}
     for nofill in (False, True):
         gds = coil_layouts.write(tmp_path / f"loop_{nofill}.gds", "loop_case", nofill=nofill)
-        out = extract("loop_case", gds, CASES / "loop_case.spice",
-                      tmp_path / f"loop_{nofill}.spice", cuts=loop_cuts())
+        out = extract_loop(gds, tmp_path / f"loop_{nofill}.spice", cuts=loop_cuts())
         found[nofill] = substrate_capacitance(out.read_text(), "LA")
     assert found[False] > 1.0
     assert found[True] == pytest.approx(found[False], rel=0.01)
@@ -226,50 +228,46 @@ def test_tap_cuts_give_three_nets(tap_netlist):
 def test_uncut_loop_fails(tmp_path):
     gds = coil_layouts.write(tmp_path / "loop_case.gds", "loop_case")
     with pytest.raises(ToolError, match="LA and LB are one net"):
-        extract("loop_case", gds, CASES / "loop_case.spice", tmp_path / "loop_case.spice")
+        extract_loop(gds, tmp_path / "loop_case.spice")
 
 
 def test_missing_label_fails(tmp_path):
     gds = coil_layouts.write(tmp_path / "loop_case.gds", "loop_case", labels=["LA", "SUB"])
     with pytest.raises(ToolError, match="net LB has no label"):
-        extract("loop_case", gds, CASES / "loop_case.spice", tmp_path / "loop_case.spice",
-                cuts=loop_cuts())
+        extract_loop(gds, tmp_path / "loop_case.spice", cuts=loop_cuts())
 
 
 def test_cut_in_a_missing_coil_cell_fails(tmp_path):
     gds = coil_layouts.write(tmp_path / "loop_case.gds", "loop_case")
     with pytest.raises(ToolError, match="no coil cell coil_other"):
-        extract("loop_case", gds, CASES / "loop_case.spice", tmp_path / "loop_case.spice",
-                cuts=[("coil_other", [Rect(14, 26, 16, 31)])])
+        extract_loop(gds, tmp_path / "loop_case.spice",
+                     cuts=[("coil_other", [Rect(14, 26, 16, 31)])])
 
 
 # MISSING OR GARBLED INPUT
 
 def test_missing_gds_fails(tmp_path):
     with pytest.raises(ToolError, match="no layout"):
-        extract("loop_case", tmp_path / "none.gds", CASES / "loop_case.spice",
-                tmp_path / "out.spice")
+        extract_loop(tmp_path / "none.gds", tmp_path / "out.spice")
 
 
 def test_garbled_gds_fails(tmp_path):
     gds = tmp_path / "loop_case.gds"
     gds.write_bytes(bytes(range(256)) * 8)
     with pytest.raises(ToolError, match="could not be read"):
-        extract("loop_case", gds, CASES / "loop_case.spice", tmp_path / "out.spice")
+        extract_loop(gds, tmp_path / "out.spice")
 
 
 def test_layout_without_the_schematic_cell_fails_in_magic(tmp_path):
     gds = coil_layouts.write(tmp_path / "other.gds", "other_case")
     with pytest.raises(ToolError, match="no cell loop_case in the layout"):
-        extract("loop_case", gds, CASES / "loop_case.spice", tmp_path / "out.spice",
-                cuts=loop_cuts())
+        extract_loop(gds, tmp_path / "out.spice", cuts=loop_cuts())
 
 
 def test_magic_missing_fails(tmp_path):
     gds = coil_layouts.write(tmp_path / "loop_case.gds", "loop_case")
     with pytest.raises(ToolError, match="not on PATH"):
-        extract("loop_case", gds, CASES / "loop_case.spice", tmp_path / "out.spice",
-                cuts=loop_cuts(), magic="no-such-magic-binary")
+        extract_loop(gds, tmp_path / "out.spice", cuts=loop_cuts(), magic="no-such-magic-binary")
 
 
 def test_magic_that_writes_nothing_fails(tmp_path):
@@ -278,8 +276,7 @@ def test_magic_that_writes_nothing_fails(tmp_path):
     stub.write_text('#!/bin/sh\necho "fuslc: extraction written"\n')
     stub.chmod(0o755)
     with pytest.raises(ToolError, match="magic.spice was not written"):
-        extract("loop_case", gds, CASES / "loop_case.spice", tmp_path / "out.spice",
-                cuts=loop_cuts(), magic=str(stub))
+        extract_loop(gds, tmp_path / "out.spice", cuts=loop_cuts(), magic=str(stub))
     assert not (tmp_path / "out.spice").exists()
 
 

@@ -49,7 +49,7 @@ def test_tank_schematic_joins_the_parts():
 # model's equations for the coil and its leads and C from the same netlist with the coil taken
 # out, at the resonance.
 
-def simulate(folder, netlist, cell, body):
+def simulate(folder, netlist, body):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
     models = pdk_root() / "libs.tech" / "ngspice"
@@ -70,7 +70,7 @@ def simulate(folder, netlist, cell, body):
     return result.stdout
 
 
-def bench_body(cell):
+def bench_body():
     body = []
     for line in BENCH.read_text().splitlines()[1:]:
         if line.strip() == ".end":
@@ -93,7 +93,7 @@ def tank(tmp_path_factory):
 @pytest.fixture(scope="module")
 def measured(tank):
     cell, folder, netlist = tank
-    simulate(folder, netlist, cell.name, bench_body(cell))
+    simulate(folder, netlist, bench_body())
     return report((folder / "tank.dat").read_text())
 
 
@@ -116,7 +116,7 @@ def coil_free_admittance(tank, frequency):
     assert len(coil_lines) == 1, coil_lines
     bare = folder / "bare.spice"
     bare.write_text(text.replace(coil_lines[0] + "\n", ""))
-    stdout = simulate(folder, bare, cell.name, [
+    stdout = simulate(folder, bare, [
         f"Xtank p n c 0 {cell.name}", "Rtap c 0 1e9", "Rp p 0 1e9", "Idrive n p dc 0 ac 1",
         ".control", f"ac lin 1 {frequency:g} {frequency:g}",
         "let y = 1/(v(p) - v(n))", "print real(y) imag(y)", "quit", ".endc"])

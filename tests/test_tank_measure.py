@@ -109,24 +109,23 @@ def test_missing_file_fails(tmp_path, capsys):
 
 
 # THE BENCH'S THREE COPIES
+def three_copies(*capacitances):
+    """One data file with a 250 Ohm, 100 pH tank of each capacitance, as the bench writes it."""
+    rows = [parallel_rlc(250.0, 100e-12, c).splitlines() for c in capacitances]
+    return "\n".join(" ".join([first] + [field for copy in others for field in copy.split()[1:]])
+                     for first, *others in zip(*rows)) + "\n"
+
+
 def test_report_names_the_figures_of_each_copy():
-    rows = [parallel_rlc(250.0, 100e-12, c).splitlines() for c in (70e-15, 35e-15, 140e-15)]
-    text = "\n".join(" ".join([a] + b.split()[1:] + c.split()[1:])
-                     for a, b, c in zip(*rows)) + "\n"
-    figures = report(text)
+    figures = report(three_copies(70e-15, 35e-15, 140e-15))
     assert figures["f0_ghz"] == pytest.approx(hand(250.0, 100e-12, 70e-15)[0], rel=1e-4)
     assert figures["open_f0_ghz"] == pytest.approx(hand(250.0, 100e-12, 35e-15)[0], rel=1e-4)
     assert figures["cm_f0_ghz"] == pytest.approx(hand(250.0, 100e-12, 140e-15)[0], rel=1e-4)
 
 
 def test_report_names_the_copy_without_a_resonance():
-    rows = [parallel_rlc(250.0, 100e-12, 70e-15).splitlines(),
-            parallel_rlc(250.0, 100e-12, 70e-15).splitlines(),
-            parallel_rlc(250.0, 100e-12, 7e-15).splitlines()]
-    text = "\n".join(" ".join([a] + b.split()[1:] + c.split()[1:])
-                     for a, b, c in zip(*rows)) + "\n"
     with pytest.raises(MeasureError, match="zcm: 0 resonances"):
-        report(text)
+        report(three_copies(70e-15, 70e-15, 7e-15))
 
 
 def test_report_refuses_a_missing_copy():

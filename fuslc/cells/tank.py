@@ -1,8 +1,10 @@
 from dataclasses import dataclass
 from pathlib import Path
 
+import klayout.db as db
+
 from ..kit import KIT, ParameterError, ToolError, require_kit
-from ..layout import MagicScript, Rect
+from ..layout import MagicScript, Rect, via_stack
 from ..schematic import Port, Schematic
 from .base import Cell
 from .cap_array import CapArray
@@ -19,32 +21,7 @@ RING_WIDTH_UM = 2.0       # wide enough for a via stack to TopMetal1
 STACK_UM = 2.0            # via stack pads
 LABEL_UM = 0.4
 
-# Magic's via areas keep their own border round the cuts, so each inset is the enclosure asked
-# of the upper and lower metal less that border.
-VIAS = {
-    "metal1": ("via1", 0.05),
-    "metal2": ("via2", 0.05),
-    "metal3": ("via3", 0.05),
-    "metal4": ("via4", 0.05),
-    "metal5": ("via5", 0.32),
-    "metal6": ("via6", 0.0),
-}
-METALS = ("metal1", "metal2", "metal3", "metal4", "metal5", "metal6", "metal7")
-
-
-def via_stack(script, pad, lower, upper):
-    """Metal pads from `lower` to `upper` on one rectangle, joined by every via between."""
-    levels = METALS[METALS.index(lower):METALS.index(upper) + 1]
-    for layer in levels:
-        script.paint(layer, pad)
-    for layer in levels[:-1]:
-        via, inset = VIAS[layer]
-        script.paint(via, pad.grown(-inset))
-
-
 def gds_extent(gds, cell):
-    import klayout.db as db
-
     if not Path(gds).is_file():
         raise ToolError(f"{gds} is not built")
     layout = db.Layout()
@@ -175,9 +152,7 @@ class TankCell(Cell):
             far = plus.x1 if side < 0 else plus.x2
             bar = Rect(min(far, down.x1), bar_top - WIRE_UM, max(far, down.x2), bar_top)
             script.paint("metal6", bar)
-            drop = Rect(plus.x1, plus.y1, plus.x2, bar.y1) if side < 0 else \
-                Rect(plus.x1, plus.y1, plus.x2, bar.y1)
-            script.paint("metal6", Rect(drop.x1, drop.y1, drop.x2, bar.y2))
+            script.paint("metal6", Rect(plus.x1, plus.y1, plus.x2, bar.y2))
             bars[net] = down
 
             # Varactor bus up to TopMetal1 at its top end
@@ -186,7 +161,6 @@ class TankCell(Cell):
             middle_x = (bus.x1 + bus.x2) / 2
             pad = Rect(middle_x - STACK_UM / 2, bus.y2 - STACK_UM, middle_x + STACK_UM / 2,
                        bus.y2)
-            script.paint(bus_layer, Rect(bus.x1, pad.y1, bus.x2, bus.y2))
             via_stack(script, Rect(bus.x1, bus.y2 - (bus.x2 - bus.x1), bus.x2, bus.y2),
                       bus_layer, "metal4")
             via_stack(script, pad, "metal4", "metal6")

@@ -7,21 +7,31 @@ class MeasureError(ValueError):
     pass
 
 
+def numeric_rows(text, width):
+    """(line number, numbers) of every row that a bench's `wrdata` wrote, each finite."""
+    rows = []
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip():
+            continue
+        fields = line.split()
+        if len(fields) != width:
+            raise MeasureError(f"line {number}: {len(fields)} fields, expected {width}: {line!r}")
+        try:
+            values = [float(v) for v in fields]
+        except ValueError:
+            raise MeasureError(f"line {number}: not a number: {line!r}") from None
+        if not all(math.isfinite(v) for v in values):
+            raise MeasureError(f"line {number}: not finite: {line!r}")
+        rows.append((number, values))
+    return rows
+
+
 def single_row(text, width, expected):
     """The numbers of the one row that a bench's `wrdata` wrote, all finite."""
-    rows = [line.split() for line in text.splitlines() if line.strip()]
-    if len(rows) != 1:
-        raise MeasureError(f"{len(rows)} rows, expected {expected}")
-    fields = rows[0]
-    if len(fields) != width:
-        raise MeasureError(f"{len(fields)} fields, expected {width}: {' '.join(fields)}")
-    try:
-        values = [float(v) for v in fields]
-    except ValueError:
-        raise MeasureError(f"not a number: {' '.join(fields)}") from None
-    if not all(math.isfinite(v) for v in values):
-        raise MeasureError(f"not finite: {' '.join(fields)}")
-    return values
+    count = sum(1 for line in text.splitlines() if line.strip())
+    if count != 1:
+        raise MeasureError(f"{count} rows, expected {expected}")
+    return numeric_rows(text, width)[0][1]
 
 
 def run(bench, argv, measure):

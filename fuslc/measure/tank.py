@@ -1,7 +1,7 @@
 import math
 import sys
 
-from . import MeasureError, run
+from . import MeasureError, numeric_rows, run
 
 
 # Impedances written by the bench, in this order, and the prefix of each one's figures
@@ -13,21 +13,7 @@ def read_impedance(text, count=1):
 
     Returns one list of (frequency, re, im) rows for each impedance.
     """
-    width = 1 + 2 * count
-    rows = []
-    for number, line in enumerate(text.splitlines(), 1):
-        if not line.strip():
-            continue
-        fields = line.split()
-        if len(fields) != width:
-            raise MeasureError(f"line {number}: {len(fields)} fields, expected {width}: {line!r}")
-        try:
-            values = [float(v) for v in fields]
-        except ValueError:
-            raise MeasureError(f"line {number}: not a number: {line!r}") from None
-        if not all(math.isfinite(v) for v in values):
-            raise MeasureError(f"line {number}: not finite: {line!r}")
-        rows.append(values)
+    rows = [values for _, values in numeric_rows(text, 1 + 2 * count)]
     if len(rows) < 3:
         raise MeasureError(f"{len(rows)} frequencies, too few for a resonance")
     if any(later[0] <= earlier[0] for earlier, later in zip(rows, rows[1:])):

@@ -2,7 +2,7 @@ import math
 import sys
 from dataclasses import dataclass
 
-from . import MeasureError, run
+from . import MeasureError, numeric_rows, run
 
 COLUMNS = ("array", "unit")     # admittances written by the bench, in this order
 
@@ -19,18 +19,7 @@ def read_table(text, columns=COLUMNS):
     """Rows of the bench's `wrdata`: frequency, vgc (re, im), then each admittance (re, im)."""
     width = 3 + 2 * len(columns)
     table = {column: [] for column in columns}
-    for number, line in enumerate(text.splitlines(), 1):
-        if not line.strip():
-            continue
-        fields = line.split()
-        if len(fields) != width:
-            raise MeasureError(f"line {number}: {len(fields)} fields, expected {width}: {line!r}")
-        try:
-            values = [float(v) for v in fields]
-        except ValueError:
-            raise MeasureError(f"line {number}: not a number: {line!r}") from None
-        if not all(math.isfinite(v) for v in values):
-            raise MeasureError(f"line {number}: not finite: {line!r}")
+    for number, values in numeric_rows(text, width):
         frequency, vgc = values[0], values[1]
         if frequency <= 0:
             raise MeasureError(f"line {number}: frequency {frequency}")
