@@ -27,16 +27,16 @@ Idc edc 0 dc 20u
 ac lin 1 50e9 50e9
 let h21 = mag(i(vcrf1))
 let ft_ghz = 50 * h21
-echo "ft_ghz = $&ft_ghz"
+print ft_ghz
 
 dc vid -20m 20m 0.02m
 let balance = i(vcdc1) - i(vcdc2)
 meas dc vos when balance=0
 let offset_mv = vos * 1000
-echo "offset_mv = $&offset_mv"
+print offset_mv
 meas dc ic_balance find i(vcdc1) when balance=0
 let ic_dc_ua = -ic_balance * 1e6
-echo "ic_dc_ua = $&ic_dc_ua"
+print ic_dc_ua
 quit
 .endc
 .end

@@ -628,3 +628,99 @@ figures to 2e-13; 75 coils drawn apart from the fit at 60 GHz were within 2.2 % 
 and 3.4 % in the common-mode L; the QVCO coil at 57, 63, 45 and 2.5 GHz within 0.73 % in L and
 1.1 % in R; ngspice equals Python at 57 and 63 GHz and at -40 C; the fit gives the same text with
 1, 2 and 4 BLAS threads, and ``sample_plan()`` regenerates every case of the table.
+
+Tests that could not fail
+-------------------------
+
+Thirty small bugs were planted one at a time in copies of the measurement code, the guard ring
+check, the wide-spacing check, the mends of our extraction and the inductor model (a score with
+a fixed seed, not a gate), and the unit tests caught 25. The five survivors and the fault in the
+tests that let them through take the rows below. The five bugs that survived are kept as patches
+in tests/faults/unit/. tests/test_planted_bugs.py applies each to a copy of the project and
+requires every test that its header names to fail there, and to pass in an unpatched copy.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 30 20
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 47
+     - 68 pytest.approx calls in tests/ gave no absolute tolerance. They kept the default 1e-12,
+       which accepts any value in farads or henries. The QVCO coil's LA to SUB capacitance
+       against the model (the test of the nofill fix of row 34) and the varactor's extracted
+       capacitance against its schematic took 0 F.
+     - high
+     - Every approx call states abs: abs = 0 for SI figures and for figures in fF, GHz, kOhm,
+       percent and Q, abs = 1e-6 for lengths in um. The whole unit suite was then run, and every
+       case that passed before still passed, so no case became a listed miss.
+     - tests/test_suite_rules.py fails on any approx call in tests/ or fuslc/ with no abs, and
+       on any numpy allclose or isclose with no atol. tests/cases/tolerance_faults.py gives it
+       nine marked faults and six correct calls.
+   * - 48
+     - Three strict xfails named no exception, so any error passed as the listed miss. One of
+       them is the label off its metal (tests/test_tools.py). A non-strict xfail would pass
+       either way.
+     - medium
+     - Each names the exception of its miss: AssertionError, or pytest's Failed where
+       pytest.raises saw no error.
+     - tests/test_suite_rules.py fails on an xfail that is not strict or names no exception,
+       whether it is a mark, a mark on a pytest.param or pytest.xfail() in a test body.
+   * - 49
+     - The range-corner sweep of the inductor model could raise a ParameterError and still pass
+       as the listed miss of ``test_coil_formula_at_range_corners``.
+     - medium
+     - The four corner xfails name AssertionError (since issue 16). The planted bug is kept.
+     - tests/faults/unit/range_corner_diameter.patch
+   * - 50
+     - An emitter window with no Metal1 net over it gave an IndexError where the net count
+       check was loosened to ``> 1``; no test fed that case.
+     - medium
+     - Two cases feed the mend an npn13G2 whose emitter label is on no node, or on a node with
+       no net of the cell. Both must give the ToolError that names the device and the window.
+       One further case takes the emitter net through to the device line.
+     - tests/test_extract.py; tests/faults/unit/emitter_window_without_net.patch
+   * - 51
+     - ``right_kohm`` of the resistor array bench divided by 1e6 passed, since no test read that
+       figure.
+     - medium
+     - A hand case: 1.5 V across 150 kOhm and 50 kOhm, each side, the mean and the mismatch
+       (100 %).
+     - tests/test_passive_measure.py; tests/faults/unit/res_right_kohm_scale.patch
+   * - 52
+     - The measure modules' figures printed with three significant digits passed. signoff judges
+       the printed value, so rounding can move a figure across a limit: a cv_ratio of 1.7951
+       prints as 1.8 against its minimum of 1.8. Six digits can also be up to 5e-6 off.
+     - high
+     - The measure modules print ten significant digits. Each module's printed figures are read
+       back and held to its computed figures within 1e-6, on inputs that six digits do not
+       hold (varactor, tank and resistor array).
+     - tests/test_passive_measure.py, tests/test_varactor_measure.py,
+       tests/test_tank_measure.py; tests/faults/unit/printed_three_digits.patch
+   * - 53
+     - The HBT pair bench printed fT, offset and collector current with ngspice's ``echo
+       $&vector``, which rounds to six significant digits. This case came from the search of
+       this repair.
+     - medium
+     - The bench prints them with ``print``, which gives seven digits.
+     - tests/test_hbt_pair_bench.py reads each printed figure back against a 12-digit print of
+       the same vector. tests/test_bench_printing.py fails on any bench line that echoes a
+       vector, and shows on ngspice that ``print`` holds 123.456789 within 1e-6 and ``echo``
+       does not.
+   * - 54
+     - A drawn MOS that carries rfmode kept it where the line read rfmode instead of removing
+       it. Today this is equivalent, because the kit's Magic extraction writes no rfmode.
+     - low
+     - Two cases: a drawn finger with rfmode = 1 takes exactly the schematic's rfmode, which is
+       one rfmode = 1 or none.
+     - tests/test_extract.py; tests/faults/unit/drawn_rfmode_kept.patch
+
+Searched in the same repair: fuslc/ and tests/ hold no numpy allclose or isclose. math.isclose
+is not used. The product code's own tolerances were read; each states its absolute part in its
+own unit, such as 1 pm on Magic's npn le and we, and 1e-9 um on grid snapping. benches/mirror.sp
+prints its figures with ``print``, seven digits, and no readback of its own was added. The
+inductor model's and the fit's reports round their figures for the notes. signoff judges none of
+them, and the committed tables keep every digit. They are left as they are.

@@ -11,6 +11,12 @@ from KLayout's SG13_dev PCell, written to build/kit at build time and read into 
 Every figure below names the run that made it. "Extracted" means the sign-off's own Magic
 extraction of the layout, "schematic" means the xschem netlist of the same cell.
 
+signoff judges each bench figure as it is printed. The measure modules print ten significant
+digits. The HBT pair and mirror benches use ngspice's ``print``, which gives seven by default;
+``echo $&vector`` gives six and is not used. The tests read the printed figures of each measure
+module and of the HBT pair bench back against their full values within 1e-6 (design review rows
+52 and 53).
+
 HBT cross-coupled pair
 ----------------------
 
@@ -1145,7 +1151,9 @@ benches/res_array.sp holds two instances of ``rppd_w1_l30_s13_d1`` with 0.52 vdd
 across the divider's lower leg, and SUB grounded. The measurement (``fuslc.measure.res_array``)
 takes R = V / I of each and prints ``mismatch_pct`` = 100 (R1 - R2) / mean, the mean as
 ``r_kohm``, and each one as ``left_kohm`` and ``right_kohm``. Without mismatch both are equal and
-``mismatch_pct`` is 0. The rppd_matching row judges it over 12 mismatch samples.
+``mismatch_pct`` is 0. The rppd_matching row judges it over 12 mismatch samples. Each figure is
+held to a hand case: 1.5 V across 150 kOhm and 50 kOhm gives 150, 50 and 100 kOhm and a
+mismatch of 100 % (tests/test_passive_measure.py::test_each_side_by_hand).
 
 Results
 ~~~~~~~

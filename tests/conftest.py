@@ -1,4 +1,5 @@
 import os
+import re
 
 import pytest
 
@@ -9,3 +10,22 @@ os.environ.setdefault("PDK_ROOT", "/opt/pdk")
 def tiny_varactor():
     from fuslc import VaractorArray
     return VaractorArray(w=2.0, l=0.13, fingers=1, dummies=1, per_row=16)
+
+
+@pytest.fixture
+def printed(tmp_path, capsys):
+    """Run a measure module's main on a data file and hold each printed figure, read back,
+    to the figure that its report computes, within 1e-6 of it."""
+    def check(main, text, expected):
+        path = tmp_path / "bench.dat"
+        path.write_text(text)
+        assert main([str(path)]) == 0
+        figures = {}
+        for line in capsys.readouterr().out.splitlines():
+            match = re.fullmatch(r"(\w+) = (\S+)", line)
+            assert match, f"unparsed line: {line!r}"
+            figures[match[1]] = float(match[2])
+        assert list(figures) == list(expected)
+        for name, value in expected.items():
+            assert figures[name] == pytest.approx(value, rel=1e-6, abs=0), name
+    return check

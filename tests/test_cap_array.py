@@ -123,7 +123,7 @@ def test_active_columns_reach_plus_and_dummy_columns_reach_minus():
     cell = CapArray(w=2, l=3, rows=3, columns=2, dummies=2)
     script = cell.layout(None)
     bars = [rect for layer, rect in script.shapes if layer == "metal6"
-            and rect.height == pytest.approx(cap_array.BAR_WIDTH_UM)]
+            and rect.height == pytest.approx(cap_array.BAR_WIDTH_UM, abs=1e-6)]
     minus_bar, plus_bar = sorted(bars, key=lambda rect: rect.y1)
     straps = [rect for layer, rect in script.shapes if layer == "metal6" and rect not in bars]
     assert len(straps) == 6

@@ -159,7 +159,7 @@ def test_sign_off_runs_every_library_cell():
     {"w": 8.55, "l": 10, "fingers": 16, "per_row": 4, "dummies": 0},
 ])
 def test_latchup_reach_of_exactly_20_um_is_accepted(values):
-    assert VaractorArray(**values).latchup_reach() == pytest.approx(20.0)
+    assert VaractorArray(**values).latchup_reach() == pytest.approx(20.0, abs=1e-6)
 
 
 def test_latchup_reach_by_hand():
@@ -167,7 +167,7 @@ def test_latchup_reach_by_hand():
     # 0.6 + 0.5 + 18.035 um from the ring's inner edge beyond the 0.6 um ring gap. Four rows of
     # 10.55 um with 0.6 um between them put the middle 22.3 um up, so the reach is across.
     cell = VaractorArray(w=10, l=0.35, fingers=196, dummies=0, per_row=49)
-    assert cell.latchup_reach() == pytest.approx(0.6 + 1.1 + 36.07 / 2)
+    assert cell.latchup_reach() == pytest.approx(0.6 + 1.1 + 36.07 / 2, abs=1e-6)
 
 
 @pytest.mark.parametrize("values, across, height", [
@@ -177,7 +177,7 @@ def test_latchup_reach_by_hand():
 ])
 def test_latchup_reach_takes_the_nearer_side(values, across, height):
     reach = VaractorArray(**values).latchup_reach()
-    assert reach == pytest.approx(0.6 + min(across, height / 2))
+    assert reach == pytest.approx(0.6 + min(across, height / 2), abs=1e-6)
 
 
 @pytest.mark.parametrize("cell", [HbtCrossPair, VaractorArray])

@@ -148,19 +148,19 @@ def test_garbled_numbers_are_refused(values, says):
      (0.6 + 4 * 8.85 + 0.3 + 0.5 + 3 * 1.0 - 0.4 + 0.6) / 2),
 ])
 def test_latchup_reach_by_hand(values, reach):
-    assert CurrentMirror(**values).latchup_reach() == pytest.approx(reach)
+    assert CurrentMirror(**values).latchup_reach() == pytest.approx(reach, abs=1e-6)
 
 
 def test_latchup_reach_takes_the_nearer_side():
     plan = current_mirror.Plan(Rect(0, 0, 100, 30), (), (), {}, Rect(1, 2, 99, 28))
-    assert plan.latchup_reach() == pytest.approx(15)
+    assert plan.latchup_reach() == pytest.approx(15, abs=1e-6)
     turned = current_mirror.Plan(Rect(0, 0, 30, 100), (), (), {}, Rect(2, 1, 28, 99))
-    assert turned.latchup_reach() == pytest.approx(15)
+    assert turned.latchup_reach() == pytest.approx(15, abs=1e-6)
 
 
 def test_latchup_reach_of_diffusion_off_the_middle():
     plan = current_mirror.Plan(Rect(0, 0, 100, 100), (), (), {}, Rect(1, 1, 30, 99))
-    assert plan.latchup_reach() == pytest.approx(30)
+    assert plan.latchup_reach() == pytest.approx(30, abs=1e-6)
 
 
 def fake_row(fingers, extra):
@@ -204,7 +204,7 @@ def test_a_small_share_gets_the_narrowest_strap(order):
     nets = ["S", "IN", "OUT1"][::order]
     placed = {net: top - bottom for net, bottom, top in
               bands(nets, {"S": 41, "IN": 1, "OUT1": 40}, 0.0, 10.0)}
-    assert placed["IN"] == pytest.approx(0.62)
+    assert placed["IN"] == pytest.approx(0.62, abs=1e-6)
     assert placed["S"] == pytest.approx(8.58 * 41 / 81, abs=0.005)
     assert placed["OUT1"] == pytest.approx(8.58 * 40 / 81, abs=0.005)
 

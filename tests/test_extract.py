@@ -8,9 +8,10 @@ from pathlib import Path
 
 import pytest
 
-from fuslc.extract import (EXTRACT_FAULTS, compare_counts, extract, extract_cell,
-                           flat_schematic, inductor_lines, instance, mend_mos, missing_probes,
-                           net_names, own_extractions, read_ext, read_magic_netlist)
+from fuslc.extract import (EMITTER_LABEL, EXTRACT_FAULTS, GEC_LABEL, compare_counts, extract,
+                           extract_cell, flat_schematic, inductor_lines, instance, mend_mos,
+                           mend_npn, missing_probes, net_names, own_extractions, read_ext,
+                           read_magic_netlist)
 from fuslc.kit import ToolError, pdk_root
 from fuslc.layout import Rect, magic_faults
 from fuslc.library import PRIMITIVES
@@ -99,6 +100,16 @@ def test_rfmode_follows_the_schematic(schematic_params, expected):
     assert drawn[0].params.get("rfmode") == expected
 
 
+@pytest.mark.parametrize("schematic_params, expected", [
+    ("w=2u l=0.13u rfmode=1", ["rfmode=1"]),
+    ("w=2u l=0.13u", []),
+])
+def test_drawn_rfmode_is_replaced_by_the_schematics(schematic_params, expected):
+    drawn = [finger("X0 T G T SUB sg13_lv_nmos w=2u l=0.13u rfmode=1")]
+    mend_mos(drawn, [finger(f"XM1 T G T SUB sg13_lv_nmos {schematic_params}")])
+    assert [word for word in drawn[0].line().split() if word.startswith("rfmode")] == expected
+
+
 def test_rfmode_taken_by_every_finger_of_an_array():
     drawn = [finger(f"X{i} T G T SUB sg13_lv_nmos w=2u l=0.13u") for i in range(3)]
     mend_mos(drawn, [finger(f"XM{i} T G T SUB sg13_lv_nmos w=2u l=0.13u rfmode=1")
@@ -128,6 +139,28 @@ def test_schematic_fingers_count_one_device_each():
     compare_counts(drawn, [finger("XM1 D G S B sg13_hv_nmos w=160u l=10u ng=16 m=1")])
     with pytest.raises(ToolError, match="counts differ"):
         compare_counts(drawn[:15], [finger("XM1 D G S B sg13_hv_nmos w=160u l=10u ng=16")])
+
+
+def emitter_case(ext):
+    """One npn13G2 over emitter window 0, and the nodes of the given .ext text."""
+    device = finger(f"XQ1 C B {GEC_LABEL}0 SUB npn13g2 le=70n we=0.9u")
+    return [device], [["window 0"]], read_ext(ext), {"C", "B", "E", "SUB"}
+
+
+def test_npn_takes_the_metal1_net_over_its_emitter():
+    devices, emitters, nodes, names = emitter_case(
+        f'node "E" 0 0 0 0 m1\nequiv "E" "{EMITTER_LABEL}0"\n')
+    mend_npn(devices, emitters, nodes, names)
+    assert devices[0].line() == "XQ1 C B E SUB npn13g2 nx=1"
+
+
+@pytest.mark.parametrize("ext", [
+    'node "E" 0 0 0 0 m1\n',
+    f'node "E" 0 0 0 0 m1\nnode "{EMITTER_LABEL}0" 0 0 0 0 m1\n',
+])
+def test_emitter_window_without_a_metal1_net_names_the_device(ext):
+    with pytest.raises(ToolError, match="XQ1: no Metal1 net over emitter window 0"):
+        mend_npn(*emitter_case(ext))
 
 
 def test_inductor_takes_pre_layout_0_and_refuses_m():
@@ -197,7 +230,7 @@ def test_nofill_under_the_coil_leaves_its_capacitance(tmp_path):
         out = extract_loop(gds, tmp_path / f"loop_{nofill}.spice", cuts=loop_cuts())
         found[nofill] = substrate_capacitance(out.read_text(), "LA")
     assert found[False] > 1.0
-    assert found[True] == pytest.approx(found[False], rel=0.01)
+    assert found[True] == pytest.approx(found[False], rel=0.01, abs=0)
 
 
 def test_coil_capacitance_against_the_model(tmp_path):
@@ -214,7 +247,7 @@ def test_coil_capacitance_against_the_model(tmp_path):
                      lead_l=coil.lead_l, lead_w=coil.lead_w, tap_l=coil.tap_l,
                      tap_w=coil.tap_w).end_capacitance
     print(f"LA to SUB: Magic {magic * 1e15:.2f} fF, model {model * 1e15:.2f} fF")
-    assert magic == pytest.approx(model, rel=0.2)
+    assert magic == pytest.approx(model, rel=0.2, abs=0)
 
 
 def test_tap_cuts_give_three_nets(tap_netlist):
@@ -403,8 +436,8 @@ def report(table):
 def assert_agree(table, first, second, tolerance):
     for a, b in zip(table[first], table[second]):
         assert a.vgc == b.vgc
-        assert a.capacitance == pytest.approx(b.capacitance, rel=tolerance), f"C at {a.vgc}"
-        assert a.q == pytest.approx(b.q, rel=tolerance), f"Q at {a.vgc}"
+        assert a.capacitance == pytest.approx(b.capacitance, rel=tolerance, abs=0), f"C at {a.vgc}"
+        assert a.q == pytest.approx(b.q, rel=tolerance, abs=0), f"Q at {a.vgc}"
 
 
 @pytest.mark.parametrize("cell", [FINGER, ARRAY])
@@ -430,7 +463,7 @@ def test_compare_sees_a_missing_rfmode(extracted, tmp_path):
 # lossless wiring, so it no longer flows through the gate resistance. The extracted finger is
 # about 12 % low at Cmax and its Q about 75 % high against its schematic.
 @pytest.mark.xfail(reason="listed miss: extracted finger against its schematic, 5 % asked",
-                   strict=True)
+                   strict=True, raises=AssertionError)
 def test_extracted_finger_matches_its_schematic(extracted, tmp_path):
     ours, _ = extracted[FINGER]
     schematic = ROOT / "build" / "spice" / f"{FINGER}.spice"

@@ -86,3 +86,24 @@ def test_offset_beyond_the_sweep_gives_no_figure(tmp_path):
     printed = re.findall(r"^offset_mv\s*=\s*(\S+)", result.stdout, re.M)
     assert not any(re.fullmatch(r"[-+0-9.eE]+", value) for value in printed)
     assert "failed" in (result.stdout + result.stderr).lower()
+
+
+def test_printed_figures_read_back(tmp_path):
+    # Each of the bench's print lines, then the same vector again at 12 digits
+    deck = kit_deck(BENCH.read_text(), PAIR_RF,
+                    ["Xdc1 cdc1 bdc1 edc 0 npn13G2 Nx=1", "Xdc2 cdc2 bdc2 edc 0 npn13G2 Nx=1"])
+    names = ("ft_ghz", "offset_mv", "ic_dc_ua")
+    for name in names:
+        deck = deck.replace(f"\nprint {name}\n",
+                            f"\nprint {name}\nset numdgt=12\nprint {name}\nunset numdgt\n")
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
+    (tmp_path / "bench.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=tmp_path, capture_output=True,
+                            text=True, timeout=300, stdin=subprocess.DEVNULL)
+    assert result.returncode == 0, result.stdout + result.stderr
+    for name in names:
+        found = re.findall(rf"^{name}\s*=\s*(\S+)$", result.stdout, re.M)
+        assert len(found) == 2, f"{name}: {found}"
+        bench, full = (float(value) for value in found)
+        assert bench == pytest.approx(full, rel=1e-6, abs=0), name
+        assert full != 0

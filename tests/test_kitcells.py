@@ -13,7 +13,7 @@ def test_npn_geometry_from_the_kit_pcell(tmp_path):
     gds, device = make_npn13g2(2, tmp_path)
     assert gds.stat().st_size > 0
     assert device.collector.y1 > device.emitter.y2 > device.emitter.y1 > device.base.y2
-    assert device.bbox.width == pytest.approx(8.55)
+    assert device.bbox.width == pytest.approx(8.55, abs=1e-6)
 
 
 @pytest.mark.parametrize("nx", [0, 11])
@@ -43,7 +43,7 @@ def test_npn_geometry_refuses_what_it_does_not_know(data):
 def test_mos_row_geometry(tmp_path):
     row = make_mos_row("sg13_lv_nmos", 2, 0.13, 4, tmp_path)
     assert len(row.gates) == 4 and len(row.columns) == 5
-    assert row.activ.height == pytest.approx(2.0)
+    assert row.activ.height == pytest.approx(2.0, abs=1e-6)
     assert row.gate_strap.y1 > row.activ.y2
     assert all(column.y1 < row.activ.y2 < row.gate_strap.y1 for column in row.columns)
 

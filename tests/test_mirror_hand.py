@@ -67,6 +67,6 @@ def test_ratio_error_follows_the_output_conductance(process, temp, tmp_path):
     vgs, iout, gds_in, gds_out, ids = operating_point(qvco_tail(), process, temp, tmp_path)
     simulated = 100 * (iout / IBIAS - 1)
     by_hand = 100 * (TAIL_VOLTAGE - vgs) * (gds_in + gds_out) / 2 / ids
-    assert ids == pytest.approx(IBIAS, rel=1e-3)
+    assert ids == pytest.approx(IBIAS, rel=1e-3, abs=0)
     assert simulated < 0 and by_hand < 0
-    assert simulated == pytest.approx(by_hand, rel=0.1)
+    assert simulated == pytest.approx(by_hand, rel=0.1, abs=0)

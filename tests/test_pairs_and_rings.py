@@ -48,7 +48,7 @@ def test_ring_is_closed_around_its_box():
         outer = outer.union(rect)
     assert outer == Rect(-0.62, -0.62, 10.62, 4.62)
     assert sum(rect.width * rect.height for rect in diffusion) == pytest.approx(
-        2 * 11.24 * 0.62 + 2 * 5.24 * 0.62)
+        2 * 11.24 * 0.62 + 2 * 5.24 * 0.62, abs=1e-6)
 
 
 def test_nwell_ring_covers_its_box_with_well():
@@ -126,7 +126,8 @@ def test_diff_pair_accepts_the_edges(values):
 
 def test_diff_pair_row_length_edge():
     # 20 devices of Nx = 10 are 467 um, 22 would be 513.7 um with the ring gaps
-    assert HbtDiffPair(nx=10, per_side=8, pattern="cc", dummies=2).row_length() == pytest.approx(467.0)
+    cell = HbtDiffPair(nx=10, per_side=8, pattern="cc", dummies=2)
+    assert cell.row_length() == pytest.approx(467.0, abs=1e-6)
 
 
 def test_diff_pair_nets():

@@ -59,17 +59,17 @@ def cap_row(*admittances, frequency=F):
 
 def test_cap_figures_from_one_row():
     values = cap_array.report(cap_array.read_admittances(cap_row((1e-4, 2e-2), (1e-3, 1e-2))))
-    assert values["c2_ff"] == pytest.approx(2e-2 / OMEGA * 1e15)
-    assert values["c2_q"] == pytest.approx(200)
-    assert values["couple_q"] == pytest.approx(10)
-    assert values["q_60ghz"] == pytest.approx(10)
+    assert values["c2_ff"] == pytest.approx(2e-2 / OMEGA * 1e15, rel=1e-6, abs=0)
+    assert values["c2_q"] == pytest.approx(200, rel=1e-6, abs=0)
+    assert values["couple_q"] == pytest.approx(10, rel=1e-6, abs=0)
+    assert values["q_60ghz"] == pytest.approx(10, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_cap_worst_q_in_either_order(order):
     pairs = [(1e-4, 2e-2), (1e-3, 1e-2)][::order]
     values = cap_array.report(dict(zip(cap_array.COLUMNS, pairs)))
-    assert values["q_60ghz"] == pytest.approx(10)
+    assert values["q_60ghz"] == pytest.approx(10, rel=1e-6, abs=0)
     assert values["q_60ghz"] == min(values["c2_q"], values["couple_q"])
 
 
@@ -124,17 +124,36 @@ def res_row(voltage, *currents):
 
 def test_res_figures_from_one_row():
     values = res_array.report(*res_array.read_currents(res_row(1.0, 1e-5, 1e-5)))
-    assert values["r_kohm"] == pytest.approx(100)
+    assert values["r_kohm"] == pytest.approx(100, rel=1e-6, abs=0)
     assert values["mismatch_pct"] == 0
+
+
+def test_each_side_by_hand():
+    # 1.5 V across 150 kOhm and 50 kOhm
+    values = res_array.report(*res_array.read_currents(res_row(1.5, 1e-5, 3e-5)))
+    assert values["left_kohm"] == pytest.approx(150, rel=1e-9, abs=0)
+    assert values["right_kohm"] == pytest.approx(50, rel=1e-9, abs=0)
+    assert values["r_kohm"] == pytest.approx(100, rel=1e-9, abs=0)
+    assert values["mismatch_pct"] == pytest.approx(100, rel=1e-9, abs=0)
+
+
+def test_res_figures_print_as_computed(printed):
+    text = res_row(1.04, 1.0269602969e-05, 1.0282758728e-05)
+    printed(res_array.main, text, res_array.report(*res_array.read_currents(text)))
+
+
+def test_cap_figures_print_as_computed(printed):
+    text = cap_row((1.2345671e-4, 2.3456789e-2), (1.3579024e-3, 1.2345678e-2))
+    printed(cap_array.main, text, cap_array.report(cap_array.read_admittances(text)))
 
 
 @pytest.mark.parametrize("left, right, sign", [(1.01e-5, 0.99e-5, -1), (0.99e-5, 1.01e-5, 1)])
 def test_res_mismatch_sign_follows_the_order(left, right, sign):
     values = res_array.report(1.0, {"left": left, "right": right})
     expected = 100 * (1 / left - 1 / right) / ((1 / left + 1 / right) / 2)
-    assert values["mismatch_pct"] == pytest.approx(expected)
+    assert values["mismatch_pct"] == pytest.approx(expected, rel=1e-6, abs=0)
     assert math.copysign(1, values["mismatch_pct"]) == sign
-    assert values["mismatch_pct"] == pytest.approx(sign * 2.0, rel=1e-3)
+    assert values["mismatch_pct"] == pytest.approx(sign * 2.0, rel=1e-3, abs=0)
 
 
 @pytest.mark.parametrize("text, says", [
@@ -175,9 +194,10 @@ def test_cap_bench_on_series_rc_matches_hand_calculation(tmp_path):
         (tmp_path / "cap_array.dat").read_text()))
     for column, resistance, capacitance in (("c2", 2, 100e-15), ("couple", 1, 400e-15)):
         x = OMEGA * resistance * capacitance
-        assert values[f"{column}_ff"] == pytest.approx(capacitance / (1 + x * x) * 1e15, rel=1e-4)
-        assert values[f"{column}_q"] == pytest.approx(1 / x, rel=1e-4)
-    assert values["q_60ghz"] == pytest.approx(1 / (OMEGA * 400e-15), rel=1e-4)
+        assert values[f"{column}_ff"] == pytest.approx(capacitance / (1 + x * x) * 1e15,
+                                                       rel=1e-4, abs=0)
+        assert values[f"{column}_q"] == pytest.approx(1 / x, rel=1e-4, abs=0)
+    assert values["q_60ghz"] == pytest.approx(1 / (OMEGA * 400e-15), rel=1e-4, abs=0)
 
 
 def cell_netlists(cells, folder):
@@ -197,9 +217,9 @@ def test_cap_bench_on_the_kit_model_matches_the_area_and_perimeter(tmp_path):
         (tmp_path / "cap_array.dat").read_text()))
     for column, side in (("c2", 7), ("couple", 14)):
         capacitance = CAREA * side * side + CPERI * 4 * side
-        assert values[f"{column}_ff"] == pytest.approx(capacitance * 1e15, rel=1e-3)
+        assert values[f"{column}_ff"] == pytest.approx(capacitance * 1e15, rel=1e-3, abs=0)
         assert values[f"{column}_q"] == pytest.approx(1 / (OMEGA * CMIM_R * capacitance),
-                                                      rel=1e-3)
+                                                      rel=1e-3, abs=0)
     assert values["c2_ff"] == pytest.approx(74.62, abs=0.01)
 
 
@@ -223,7 +243,7 @@ def test_res_bench_on_the_kit_model_matches_sheet_and_end_resistance(tmp_path):
     values = res_array.report(*res_array.read_currents((tmp_path / "res_array.dat").read_text()))
     hand = 13 * segment_r(1, 30)
     assert hand == pytest.approx(101_108, abs=1)
-    assert values["r_kohm"] * 1e3 == pytest.approx(hand, rel=2e-3)
+    assert values["r_kohm"] * 1e3 == pytest.approx(hand, rel=2e-3, abs=0)
     assert values["mismatch_pct"] == 0
 
 

@@ -127,9 +127,9 @@ def test_segment_matches_the_generator(w, l, tmp_path):
     poly = cell.poly(0)
     heads = sorted(shapes["poly"], key=lambda rect: rect.y1)
     assert len(heads) == 2
-    assert heads[0].y1 == pytest.approx(poly.y1) and heads[1].y2 == pytest.approx(poly.y2)
-    assert heads[0].x1 == pytest.approx(poly.x1) and heads[0].x2 == pytest.approx(poly.x2)
-    assert shapes["body"][0].height == pytest.approx(l)
+    assert (heads[0].y1, heads[1].y2) == pytest.approx((poly.y1, poly.y2), abs=1e-6)
+    assert (heads[0].x1, heads[0].x2) == pytest.approx((poly.x1, poly.x2), abs=1e-6)
+    assert shapes["body"][0].height == pytest.approx(l, abs=1e-6)
     strips = sorted(shapes["metal1"], key=lambda rect: rect.y1)
     for drawn, expected in zip(strips, cell.strips(0)):
         assert (drawn.x1, drawn.y1, drawn.x2, drawn.y2) == pytest.approx(
@@ -144,7 +144,7 @@ def test_build_adds_extblock_over_the_segments(tmp_path):
     assert len(drawn) == 1
     assert (drawn[0].x1, drawn[0].y1, drawn[0].x2, drawn[0].y2) == pytest.approx(
         (box.x1, box.y1, box.x2, box.y2), abs=1e-4)
-    assert box.x1 == pytest.approx(-0.18) and box.x2 == pytest.approx(4 * 0.5 + 3 * 0.48 + 0.18)
+    assert (box.x1, box.x2) == pytest.approx((-0.18, 4 * 0.5 + 3 * 0.48 + 0.18), abs=1e-6)
 
 
 def test_extblock_without_klayout_fails_loudly(tmp_path, monkeypatch):

@@ -179,9 +179,9 @@ def test_listed_device_with_nothing_drawn_is_reported(tmp_path, devices):
     assert faults == ["ring_clean: ring ring does not enclose E1: it has nothing drawn"]
 
 
-@pytest.mark.xfail(strict=True, reason="an npn whose closed substrate tie frame is drawn in a cell "
-                   "above the one that holds its TRANS shape counts as enclosed without a guard "
-                   "ring")
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="an npn whose closed substrate tie frame is drawn in a cell above the "
+                   "one that holds its TRANS shape counts as enclosed without a guard ring")
 def test_device_inside_its_own_tie_frame_only_is_reported(tmp_path, rings):
     assert check_gds(rings, gds(tmp_path, layouts.bare)) != []
 

@@ -144,7 +144,7 @@ def test_resonance_matches_the_hand_calculation(tank, measured):
     hand = hand_resonance(tank, model, measured["open_f0_ghz"] * 1e9)
     print(f"open tap: f0 {measured['open_f0_ghz']:.3f} GHz, hand {hand:.3f} GHz, "
           f"L {differential_inductance(model) * 1e12:.2f} pH")
-    assert measured["open_f0_ghz"] == pytest.approx(hand, rel=AGREE)
+    assert measured["open_f0_ghz"] == pytest.approx(hand, rel=AGREE, abs=0)
 
 
 def test_hand_calculation_sees_a_doubled_inductance(tank, measured):
@@ -153,12 +153,12 @@ def test_hand_calculation_sees_a_doubled_inductance(tank, measured):
     capacitance = coil_free_admittance(tank, frequency).imag / (2 * math.pi * frequency)
     inductance = 2 * differential_inductance(coil_model(cell.inductor))
     hand = 1 / (2 * math.pi * math.sqrt(inductance * capacitance)) / 1e9
-    assert measured["open_f0_ghz"] != pytest.approx(hand, rel=AGREE)
+    assert measured["open_f0_ghz"] != pytest.approx(hand, rel=AGREE, abs=0)
 
 
 def test_hand_calculation_sees_a_coil_without_its_leads(tank, measured):
     hand = hand_resonance(tank, without_leads(tank[0].inductor), measured["open_f0_ghz"] * 1e9)
-    assert measured["open_f0_ghz"] != pytest.approx(hand, rel=AGREE)
+    assert measured["open_f0_ghz"] != pytest.approx(hand, rel=AGREE, abs=0)
 
 
 def test_q_matches_the_coil_and_the_rest_in_parallel(tank, measured):
@@ -172,26 +172,26 @@ def test_q_matches_the_coil_and_the_rest_in_parallel(tank, measured):
     hand = 1 / (admittance.real / admittance.imag + 1 / coil_q)
     print(f"open tap: Q {measured['open_q']:.2f}, Q_C {admittance.imag / admittance.real:.2f}, "
           f"Q_L {coil_q:.2f}, hand {hand:.2f}")
-    assert measured["open_q"] == pytest.approx(hand, rel=0.05)
+    assert measured["open_q"] == pytest.approx(hand, rel=0.05, abs=0)
 
 
 def test_q_compare_sees_a_lossless_coil(tank, measured):
     cell = tank[0]
     frequency = measured["open_f0_ghz"] * 1e9
     admittance = coil_free_admittance(tank, frequency)
-    assert measured["open_q"] != pytest.approx(admittance.imag / admittance.real, rel=0.05)
+    assert measured["open_q"] != pytest.approx(admittance.imag / admittance.real, rel=0.05, abs=0)
 
 
 def test_grounded_tap_resonance_within_the_band(tank, measured):
     hand = hand_resonance(tank, coil_model(tank[0].inductor), measured["f0_ghz"] * 1e9)
     print(f"grounded tap: f0 {measured['f0_ghz']:.3f} GHz, hand {hand:.3f} GHz, "
           f"common mode {measured['cm_f0_ghz']:.3f} GHz")
-    assert measured["f0_ghz"] == pytest.approx(hand, rel=AGREE)
+    assert measured["f0_ghz"] == pytest.approx(hand, rel=AGREE, abs=0)
 
 
 def test_grounded_tap_compare_sees_a_coil_without_its_leads(tank, measured):
     hand = hand_resonance(tank, without_leads(tank[0].inductor), measured["f0_ghz"] * 1e9)
-    assert measured["f0_ghz"] != pytest.approx(hand, rel=AGREE)
+    assert measured["f0_ghz"] != pytest.approx(hand, rel=AGREE, abs=0)
 
 
 # The coil's common-mode inductance with the lead and tap mutuals puts the common mode well below

@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from fuslc.measure import MeasureError
-from fuslc.measure.tank import read_impedance, report, resonance
+from fuslc.measure.tank import main, read_impedance, report, resonance
 
 CASES = Path(__file__).parent / "cases"
 
@@ -32,15 +32,15 @@ def hand(resistance, inductance, capacitance):
 def test_resonance_and_q_match_a_parallel_rlc(resistance):
     figures = resonance(read_impedance(parallel_rlc(resistance, 100e-12, 70e-15)))
     f0, q = hand(resistance, 100e-12, 70e-15)
-    assert figures["f0_ghz"] == pytest.approx(f0, rel=1e-4)
-    assert figures["q"] == pytest.approx(q, rel=5e-3)
-    assert figures["rp_ohm"] == pytest.approx(resistance, rel=5e-3)
+    assert figures["f0_ghz"] == pytest.approx(f0, rel=1e-4, abs=0)
+    assert figures["q"] == pytest.approx(q, rel=5e-3, abs=0)
+    assert figures["rp_ohm"] == pytest.approx(resistance, rel=5e-3, abs=0)
 
 
 def test_halving_the_capacitance_raises_the_resonance_by_root_two():
     low = resonance(read_impedance(parallel_rlc(250.0, 100e-12, 70e-15)))["f0_ghz"]
     high = resonance(read_impedance(parallel_rlc(250.0, 100e-12, 35e-15)))["f0_ghz"]
-    assert high / low == pytest.approx(math.sqrt(2), rel=1e-4)
+    assert high / low == pytest.approx(math.sqrt(2), rel=1e-4, abs=0)
 
 
 def test_ngspice_sweep_of_a_known_tank(tmp_path):
@@ -52,8 +52,8 @@ def test_ngspice_sweep_of_a_known_tank(tmp_path):
                    capture_output=True, timeout=120)
     figures = resonance(read_impedance((tmp_path / "tank.dat").read_text()))
     f0, q = hand(250.0, 100e-12, 70e-15)
-    assert figures["f0_ghz"] == pytest.approx(f0, rel=1e-4)
-    assert figures["q"] == pytest.approx(q, rel=5e-3)
+    assert figures["f0_ghz"] == pytest.approx(f0, rel=1e-4, abs=0)
+    assert figures["q"] == pytest.approx(q, rel=5e-3, abs=0)
 
 
 # LIMITS OF THE SWEEP
@@ -67,7 +67,7 @@ def test_a_sweep_that_ends_inside_the_bandwidth_fails():
 def test_a_sweep_that_just_holds_the_bandwidth_passes():
     text = parallel_rlc(94.5, 100e-12, 70e-15, start=40e9, stop=90e9, points=501)
     assert resonance(read_impedance(text))["q"] == pytest.approx(
-        hand(94.5, 100e-12, 70e-15)[1], rel=1e-2)
+        hand(94.5, 100e-12, 70e-15)[1], rel=1e-2, abs=0)
 
 
 def test_a_sweep_without_the_resonance_fails():
@@ -118,9 +118,9 @@ def three_copies(*capacitances):
 
 def test_report_names_the_figures_of_each_copy():
     figures = report(three_copies(70e-15, 35e-15, 140e-15))
-    assert figures["f0_ghz"] == pytest.approx(hand(250.0, 100e-12, 70e-15)[0], rel=1e-4)
-    assert figures["open_f0_ghz"] == pytest.approx(hand(250.0, 100e-12, 35e-15)[0], rel=1e-4)
-    assert figures["cm_f0_ghz"] == pytest.approx(hand(250.0, 100e-12, 140e-15)[0], rel=1e-4)
+    assert figures["f0_ghz"] == pytest.approx(hand(250.0, 100e-12, 70e-15)[0], rel=1e-4, abs=0)
+    assert figures["open_f0_ghz"] == pytest.approx(hand(250.0, 100e-12, 35e-15)[0], rel=1e-4, abs=0)
+    assert figures["cm_f0_ghz"] == pytest.approx(hand(250.0, 100e-12, 140e-15)[0], rel=1e-4, abs=0)
 
 
 def test_report_names_the_copy_without_a_resonance():
@@ -131,3 +131,8 @@ def test_report_names_the_copy_without_a_resonance():
 def test_report_refuses_a_missing_copy():
     with pytest.raises(MeasureError, match="expected 7"):
         report(parallel_rlc(250.0, 100e-12, 70e-15))
+
+
+def test_figures_print_as_computed(printed):
+    text = three_copies(70e-15, 35e-15, 140e-15)
+    printed(main, text, report(text))

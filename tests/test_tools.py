@@ -38,7 +38,8 @@ def test_magic_fails_loudly(tmp_path, case, says):
 # Magic keeps a label's layer even where no such metal lies under it, and it took a layer name
 # that the kit does not have without a word, so the runner passes both scripts. Such a port is
 # left unconnected in the extracted layout for LVS to find.
-@pytest.mark.xfail(reason="listed miss: a label off its metal passes the Magic runner", strict=True)
+@pytest.mark.xfail(reason="listed miss: a label off its metal passes the Magic runner", strict=True,
+                   raises=pytest.fail.Exception)
 @pytest.mark.parametrize("case", ["label_off_metal.tcl", "label_bad_layer.tcl"])
 def test_magic_catches_a_label_off_its_metal(tmp_path, case):
     with pytest.raises(ToolError):

@@ -28,19 +28,25 @@ def table(rows):
 def test_figures_from_two_points():
     text = table([row(0.1, (1e-3, 2e-3), (1e-4, 1e-4)), row(1.9, (1e-4, 1e-3), (1e-5, 5e-5))])
     values = report(read_table(text))
-    assert values["cv_ratio"] == pytest.approx(2.0)
-    assert values["c_max_ff"] == pytest.approx(2e-3 / OMEGA * 1e15)
-    assert values["q_min"] == pytest.approx(2.0)
+    assert values["cv_ratio"] == pytest.approx(2.0, rel=1e-6, abs=0)
+    assert values["c_max_ff"] == pytest.approx(2e-3 / OMEGA * 1e15, rel=1e-6, abs=0)
+    assert values["q_min"] == pytest.approx(2.0, rel=1e-6, abs=0)
     assert values["q_min_vgc"] == 0.1
-    assert values["unit_cv_ratio"] == pytest.approx(2.0)
-    assert values["unit_q_min"] == pytest.approx(1.0)
+    assert values["unit_cv_ratio"] == pytest.approx(2.0, rel=1e-6, abs=0)
+    assert values["unit_q_min"] == pytest.approx(1.0, rel=1e-6, abs=0)
+
+
+def test_figures_print_as_computed(printed):
+    text = table([row(0.1, (1.2345671e-3, 2.3456789e-3), (1.3579024e-4, 1.1111113e-4)),
+                  row(1.9, (1.0987654e-4, 1.2345678e-3), (1.2121213e-5, 5.4321987e-5))])
+    printed(main, text, report(read_table(text)))
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_worst_is_found_in_either_order(order):
     points = [Point(0.1, F, 3e-15, 9.0), Point(1.0, F, 1e-15, 4.0), Point(1.9, F, 2e-15, 6.0)]
     values = figures(points[::order])
-    assert values["cv_ratio"] == pytest.approx(3.0)
+    assert values["cv_ratio"] == pytest.approx(3.0, rel=1e-6, abs=0)
     assert values["q_min"] == 4.0
     assert values["q_min_vgc"] == 1.0
 
@@ -108,9 +114,9 @@ def test_bench_on_series_rc_matches_hand_calculation(tmp_path):
 
     c_array, q_array = hand(100, 10e-15)
     c_unit, q_unit = hand(50, 2e-15)
-    assert values["c_max_ff"] == pytest.approx(c_array * 1e15, rel=1e-3)
-    assert values["q_min"] == pytest.approx(q_array, rel=1e-3)
-    assert values["unit_c_min_ff"] == pytest.approx(c_unit * 1e15, rel=1e-3)
-    assert values["unit_q_min"] == pytest.approx(q_unit, rel=1e-3)
-    assert values["cv_ratio"] == pytest.approx(1.0, rel=1e-6)
+    assert values["c_max_ff"] == pytest.approx(c_array * 1e15, rel=1e-3, abs=0)
+    assert values["q_min"] == pytest.approx(q_array, rel=1e-3, abs=0)
+    assert values["unit_c_min_ff"] == pytest.approx(c_unit * 1e15, rel=1e-3, abs=0)
+    assert values["unit_q_min"] == pytest.approx(q_unit, rel=1e-3, abs=0)
+    assert values["cv_ratio"] == pytest.approx(1.0, rel=1e-6, abs=0)
     assert len(read_table((tmp_path / "varactor.dat").read_text())["array"]) == 19

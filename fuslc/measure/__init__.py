@@ -49,5 +49,5 @@ def run(bench, argv, measure):
         print(f"{bench}: {error}", file=sys.stderr)
         return 1
     for name, value in values.items():
-        print(f"{name} = {value:.6g}")
+        print(f"{name} = {value:.10g}")
     return 0

@@ -68,6 +68,7 @@ The flow needs these tools on the machine. None of them is copied into the repos
 | `signoff` | the project's sign-off (DRC, LVS, extraction, benches over corners) |
 | `klayout` Python module | reading GDS in the guard ring check (`python -m fuslc.ringcheck`), the inductor's shapes and the IND pins and texts of its coil |
 | `numpy` Python module | the inductor's filament solve (fuslc/filament.py) and the fit of its model |
+| `patch` | planting the unit tests' deliberate bugs in a copy of the project (tests/test_planted_bugs.py); .ci/run installs it where it is missing |
 
 The PDK is read from `$PDK_ROOT/ihp-sg13g2`. Sign-off is `signoff run signoff/NAME.toml`, and its
 last line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
@@ -84,11 +85,13 @@ cell, row and fault of the specification that is not built yet.
 | signoff/ | sign-off configuration, the locked limits, the ring list of the sign-off cells and the pending list |
 | doc/ | design review, the primitives' notes, the inductor model and the QVCO's design rules |
 | models/ | the generated SPICE models of our own devices and the filament solves they are fitted to |
-| tests/ | unit tests; tests/cases holds inputs written for them, tests/faults the patches that the sign-off plants |
+| tests/ | unit tests; tests/cases holds inputs written for them, tests/faults the patches that the sign-off plants, tests/faults/unit the deliberate bugs that tests/test_planted_bugs.py plants in a copy, each with the tests that must fail on it |
 
 ## Listed misses
 
-Test cases that fail stay in the suite as expected failures and do not fail CI.
+Test cases that fail stay in the suite as expected failures and do not fail CI. Each is a strict
+xfail that names the exception of its miss, and each pytest.approx states its absolute tolerance;
+tests/test_suite_rules.py fails on any that does not.
 
 | test | what it shows |
 | --- | --- |
