@@ -28,13 +28,17 @@ def kit_deck(text, rf_devices, dc_devices, extra=""):
     return "\n".join(lines) + "\n"
 
 
-def run(deck, folder):
+def ngspice(deck, folder):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
     (folder / "bench.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=folder, capture_output=True,
-                            text=True, timeout=300, stdin=subprocess.DEVNULL)
+    return subprocess.run(["ngspice", "-b", "bench.sp"], cwd=folder, capture_output=True,
+                          text=True, timeout=300, stdin=subprocess.DEVNULL)
+
+
+def run(deck, folder):
+    result = ngspice(deck, folder)
     values = {}
     for name, number in re.findall(r"^(\S+)\s*=\s*(\S+)", result.stdout, re.M):
         try:
@@ -79,10 +83,7 @@ def test_offset_beyond_the_sweep_gives_no_figure(tmp_path):
     # Ten emitters against one need about 60 mV, beyond the bench's 20 mV sweep.
     deck = kit_deck(BENCH.read_text(), PAIR_RF,
                     ["Xdc1 cdc1 bdc1 edc 0 npn13G2 Nx=10", "Xdc2 cdc2 bdc2 edc 0 npn13G2 Nx=1"])
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
-    (tmp_path / "bench.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=tmp_path, capture_output=True,
-                            text=True, timeout=300, stdin=subprocess.DEVNULL)
+    result = ngspice(deck, tmp_path)
     printed = re.findall(r"^offset_mv\s*=\s*(\S+)", result.stdout, re.M)
     assert not any(re.fullmatch(r"[-+0-9.eE]+", value) for value in printed)
     assert "failed" in (result.stdout + result.stderr).lower()
@@ -96,10 +97,7 @@ def test_printed_figures_read_back(tmp_path):
     for name in names:
         deck = deck.replace(f"\nprint {name}\n",
                             f"\nprint {name}\nset numdgt=12\nprint {name}\nunset numdgt\n")
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
-    (tmp_path / "bench.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=tmp_path, capture_output=True,
-                            text=True, timeout=300, stdin=subprocess.DEVNULL)
+    result = ngspice(deck, tmp_path)
     assert result.returncode == 0, result.stdout + result.stderr
     for name in names:
         found = re.findall(rf"^{name}\s*=\s*(\S+)$", result.stdout, re.M)
