@@ -1298,6 +1298,9 @@ by side.
    * - ``straps``
      - bands over the rows instead of tracks
      - False, or True where every row holds its bands
+   * - ``diode``
+     - input unit diode connected; False gives its drain its own port, REF
+     - True or False
 
 The lengths and the upper widths are the model ranges of the kit's ngspice corner files. The other
 edges come from the layout or are the largest values that a sign-off cell holds.
@@ -1329,12 +1332,16 @@ edges come from the layout or are the largest values that a sign-off cell holds.
      - input: every gate and the input unit's drain
    * - OUT1 to OUTN
      - drains of each output's units
+   * - REF
+     - with ``diode=False`` only: the input unit's drain, which then leaves IN
    * - S
      - sources
    * - B
      - guard ring: substrate for nMOS, n-well for pMOS (Metal1)
 
-IN, OUT1 to OUTN and S are buses on Metal3, or on TopMetal1 with straps.
+IN, OUT1 to OUTN, REF and S are buses on Metal3, or on TopMetal1 with straps. With an open
+reference the input unit keeps its place in the middle of the array, and its drain columns meet
+their own track or band and the REF bus, which is the last bus on the right.
 
 Every cell below passed DRC, LVS and extraction in ``signoff run signoff/primitives.toml`` at
 commit 9bcaf07, which gave the areas. tests/test_current_mirror.py holds a case just past each
@@ -1348,7 +1355,7 @@ edge, which must raise ``ParameterError`` before any file is written.
      - holds
    * - ``mirror_lvn_w10_l1_f8_r60x60_id_d1_p41_s``
      - 17466
-     - the QVCO's tail mirror, on straps
+     - the first cut of the QVCO's tail mirror, on straps
    * - ``mirror_hvp_w5_l2_f4_r1_id_d1_p2``
      - 320.4
      - the LDO error amplifier's load
@@ -1395,6 +1402,47 @@ edge, which must raise ``ParameterError`` before any file is written.
    * - ``mirror_hvn_w10_l045_f16_r2x2_cc_d1_p5_s``
      - 1206.2
      - straps on hv nMOS in a common centroid
+   * - ``mirror_lvn_w10_l05_f2_r60x60x4_id_d1_p42_s_o``
+     - 3844.7
+     - the QVCO's tail array in the tail servo: open reference, on straps
+   * - ``mirror_lvn_w03_l013_f2_r1_id_d0_p1_o``
+     - 54.6
+     - the smallest open reference, on tracks
+   * - ``mirror_lvn_w1_l1_f2_r1_id_d1_p1``
+     - 89.6
+     - the tail servo's amplifier load
+
+MOS pair
+~~~~~~~~
+
+A MOS pair is two equal devices with a common source, S, and each with its own gate and drain
+(G1, D1 and G2, D2), for a differential input or, wired in parallel by its parent, one device of
+twice the width. It is drawn by the mirror's code with one generated row a device, so its
+tracks, straps, buses, dummies, ring and accepted ranges are the mirror's. Each row's gate strap
+runs to that row's own gate bus. It takes no ratios, pattern, per_row or open reference, and a
+ParameterError names any of them that is given. The buses are S, D1, D2, G1 and G2 from the left.
+
+.. list-table:: Sign-off cells of the MOS pair
+   :header-rows: 1
+
+   * - cell
+     - area (um2)
+     - holds
+   * - ``mospair_lvp_w5_l05_f2_d1``
+     - 190.5
+     - the tail servo's input pair
+   * - ``mospair_lvn_w5_l05_f2_d1``
+     - 176.0
+     - the tail servo's cascode, both devices in parallel
+   * - ``mospair_lvn_w03_l013_f2_d0``
+     - 61.5
+     - the smallest: w, l, fingers and dummies
+   * - ``mospair_hvp_w10_l10_f16_d4``
+     - 7216.6
+     - the largest: w, l, 16 fingers, four dummies
+   * - ``mospair_hvn_w2p24_l045_f2_d1_s``
+     - 272.3
+     - straps, two nets a row (w = 2.23 um is refused)
 
 The largest cells are kept moderate for CI time, so no cell holds every upper edge at once. On
 this machine the sixteen cells took 48 s to build from a fresh build folder with two jobs, and
@@ -1405,24 +1453,23 @@ each, take most of it.
 Sizing for the blocks
 ~~~~~~~~~~~~~~~~~~~~~
 
-The QVCO's tail mirror takes the IBIAS pin's 100 uA into one unit, and its two outputs of 60
-units each carry the 6 mA tail of each core. Each unit is 8 fingers of 10 um by 1 um
-(W/L = 80/1), and the rows are on straps.
+The QVCO's tail is the array of the tail servo below: one reference unit on REF, two outputs of
+60 units for the 6 mA of each core and four pull-down units on OUT3. Each unit is 2 fingers of
+10 um by 0.5 um (W/L = 20/0.5) on straps, three rows of 42 units in a 103 um by 35 um box.
 
 - Headroom. The tail node sits near 0.25 V, so the tail must have a VDSAT of 0.15 V or less at ss
-  and -40 C. The model's saturation voltage (PSP vdss) of an output unit there is 0.108 V.
-- Accuracy. The outputs sit at 0.25 V while the diode sits at its VGS, so each output carries
-  less current by its output conductance times the difference. At 1 um, gds/Id is about 0.7 /V.
-  The error is small where the diode's VGS is near 0.25 V (0.275 V to 0.288 V at tt, slow_hot
-  and fast_cold) and large at slow_cold, where the VGS is 0.363 V.
-- Area. A wider or longer unit lowers the slow_cold error only slowly, and the array must fit
-  the guard ring, with one side within 40 um for LU.b and the other within 500 um. Units of 80/1
-  fill 474 um by 35.5 um on straps. The same W with l = 1.5 um or 2 um does not fit.
+  and -40 C. The model's saturation voltage (PSP vdss) of a unit there is 0.127 V.
+- Gate bus. The 125 gates load the bus with about 8 pF, against 49 pF for the first cut's 80/1
+  units, and the servo's follower must move the bus within a nanosecond.
+- Accuracy. A plain mirror of any unit that fits the ring misses 3 % at slow_cold, because its
+  diode sits at its own VGS and the outputs at the tail's voltage (the scratch sweep below, made
+  for the first cut). The servo holds the reference drain at the tails' voltage instead, so the
+  unit's gds/Id (about 0.7 /V at 0.5 um) acts only on what the servo leaves.
 
 A scratch ngspice sweep of one input and one output unit, with the kit's corner files, gave the
 figures below. The sweep ran outside the repository and no commit repeats it.
 
-.. list-table:: Error of one output unit at 0.25 V, scratch sweep
+.. list-table:: Error of one plain-mirror output unit at 0.25 V, scratch sweep
    :header-rows: 1
 
    * - unit W/L (um)
@@ -1431,30 +1478,18 @@ figures below. The sweep ran outside the repository and no commit repeats it.
      - fast_cold (%)
      - slow_cold (%)
      - vdss at slow_cold (V)
-   * - 40/1
-     - -4.55
-     - -4.17
-     - -4.15
-     - -8.86
-     - 0.125
-   * - 80/1 (chosen)
+   * - 20/0.5 (the servo's)
+     - -7.54
+     - -7.20
+     - -6.97
+     - -12.52
+     - 0.127
+   * - 80/1 (first cut)
      - -2.65
      - -1.62
      - -2.37
      - -8.40
      - 0.108
-   * - 80/2
-     - -2.82
-     - -2.44
-     - -2.54
-     - -6.28
-     - 0.124
-   * - 160/1
-     - -0.17
-     - +1.72
-     - -0.17
-     - -7.52
-     - 0.098
    * - 160/4
      - -1.75
      - -1.37
@@ -1468,117 +1503,241 @@ figures below. The sweep ran outside the repository and no commit repeats it.
      - -2.53
      - 0.098
 
-No size that fits the ring meets 3 % at slow_cold. A cascode needs headroom that the tail does
-not have, so the fix belongs to the QVCO's bias (a diode held at the tail's voltage) rather than
-to this primitive.
-
 The LDO's error amplifier is an npn13G2 pair whose tail takes the LDO's 20 uA IBIAS, so each side
 of its hv pMOS load carries 10 uA at balance. Each unit is 4 fingers of 5 um by 2 um
 (W/L = 20/2). Its VSG is 0.91 V at tt and 1.00 V at slow_cold, well within the 3.3 V input, and
 its vdss is 0.21 V at tt. The two units sit side by side on tracks with one dummy stripe at each
 end.
 
+Tail servo
+----------
+
+The QVCO's tail mirror must hold 3 % over the tail voltages that the block gives it, 0.25 V at
+rest and up to 0.40 V while the cores oscillate, because the coupling pair's tail follows the
+higher of its bases. It must also follow a change of the tails' mean within a nanosecond, so
+that a tune run reads core power on a settled bias. The tail servo does both.
+
+- The array's reference unit is not diode connected. Its drain, d, is fed with IBIAS through a
+  cascode pair in parallel, whose gate, vc, is driven by a pMOS pair. The pair compares d with
+  tf, the mean of the two tails sensed through two rppd of 1 kOhm, and its nMOS mirror load
+  turns the difference into vc. The reference drain therefore sits at the tails' voltage, above
+  or below its gate as the tail needs, and the outputs carry the reference's current whatever
+  the tail voltage.
+- IBIAS enters at the cascode's drain, which is also the base of an npn13G2 follower. The
+  follower's emitter is the gate bus, g, and the array's four OUT3 units, diode connected on g,
+  are its pull-down (about 0.4 mA). The gate bus is driven from the follower's emitter and the
+  pull-down, about 45 Ohm at tt, instead of from the 1.7 mS of the first cut's diode.
+- The diode loop (g, the reference unit, the cascode, the follower's base) is compensated by an
+  rppd of 1.4 kOhm and a 1.5 pF cap_cmim from the base to VSS. A 0.3 pF cap_cmim from tf to vc
+  lets vc follow a fast step of the tails before the pair does. The follower's collector takes
+  an rppd of 1.5 kOhm from VCC, so its VCE stays near 1.1 V, under the 1.4 V of BVCEO, at
+  fast_cold.
+- The pair's tail current comes from VCC through 23 kOhm of rppd. The follower's second device
+  is held off, its base on its emitter, so that the base node carries one device.
+
+Every resistor is rppd, every capacitor cap_cmim, and every part is one of the library's
+signed-off cells. The cell is ``TailServo``, whose one parameter is the array. It refuses with a
+ParameterError an array that is not sg13_lv_nmos, has a diode-connected reference, has other
+than three outputs or has no straps, because the amplifier is sized for the 100 uA of IBIAS and
+the wiring reaches the array's TopMetal1 buses. The other parts are fixed.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - port
+     - function
+   * - IBIAS
+     - 100 uA reference current in; about 1.1 V to 1.4 V over the corners
+   * - OUT1, OUT2
+     - the two tails, 60 times IBIAS each
+   * - VCC
+     - the amplifier, the follower and its pull-down (about 0.45 mA)
+   * - VSS
+     - the array's sources and every ring but the pMOS pair's, which is on VCC
+
+.. list-table:: Parts
+   :header-rows: 1
+
+   * - instance
+     - cell
+     - role
+   * - xarray
+     - ``mirror_lvn_w10_l05_f2_r60x60x4_id_d1_p42_s_o``
+     - reference, two tails and the follower's pull-down
+   * - xfollower
+     - ``hbt_dpair_nx1_n1_side_d0``
+     - gate bus follower; the second device held off
+   * - xcascode
+     - ``mospair_lvn_w5_l05_f2_d1``
+     - feeds IBIAS to the reference drain, both devices in parallel
+   * - xzero, xzerocap
+     - ``rppd_w2_l10p6_s1_d1``, ``cmim_w22p2_l22p2_r1_c2_d0``
+     - the diode loop's zero
+   * - xpair, xload
+     - ``mospair_lvp_w5_l05_f2_d1``, ``mirror_lvn_w1_l1_f2_r1_id_d1_p1``
+     - the amplifier
+   * - xfeed
+     - ``cmim_w14_l14_r1_c1_d0``
+     - tf to vc
+   * - xsense1, xsense2
+     - ``rppd_w2_l7p5_s1_d1``
+     - the tails' mean
+   * - xbias
+     - ``rppd_w1_l29_s3_d1``
+     - the pair's tail
+   * - xcollector
+     - ``rppd_w2_l11p3_s1_d1``
+     - the follower's collector
+
+The layout places the parts in one row with their lower edges level and wires them in two
+channels of Metal5 tracks, one above the row and one below, a track a net. Each port rises to its
+track on the layer of its bus (Metal3 for the MOS pairs, TopMetal1 for the array and the
+capacitors) or on Metal4 (the follower's and the resistors' ends, and one via stack on each
+ring's lower side). A net in both channels is joined at the right end by a Metal4 jumper. The
+gate bus and the follower's base are kept short by placing the follower and the cascode next to
+the array. OUT1, OUT2 and VSS are labelled on the array's own TopMetal1 buses, which carry the
+tails' current; IBIAS and VCC at the right end of their tracks. Every part keeps its own guard
+ring. ``servo_mirror_lvn_w10_l05_f2_r60x60x4_id_d1_p42_s_o`` is 27210 um2 and passed DRC, LVS and
+extraction in the run named below.
+
 Bench
 ~~~~~
 
-benches/mirror.sp runs both block mirrors. The QVCO's tail mirror takes 100 uA into IN from an
-ideal source hung from VCC at {vdd}, as in the QVCO's testbench, and both outputs are held at
-0.25 V. The LDO's load has its sources and n-well at 3.3 V at every corner, 10 uA is drawn from
-IN, and OUT1 is held at IN's voltage by a unity-gain source, as at the amplifier's balance. The
-bench prints ``ratio_error_pct`` = 100 (Iout / (N Iin) - 1) once for each of the three outputs,
-and the currents, the tail's VGS and the load's VSG under their own names.
+benches/mirror.sp runs the servo and the LDO's load. The servo takes 100 uA into IBIAS from an
+ideal source hung from VCC at {vdd}, as in the QVCO's testbench.
+
+- At 0.25 V, 0.30 V, 0.35 V and 0.40 V on both outputs it prints ``ratio_error_pct`` =
+  100 (Iout / (60 IBIAS) - 1) for each output, judged as mirror_accuracy, with the output
+  currents, the IBIAS pin voltage (``tail_ibias_v``) and the current that the servo adds from VCC
+  (``tail_added_ma``), which counts in the QVCO's core power.
+- A transient from 0.25 V steps both outputs up by 50 mV at 0.5 ns and back down at 4.5 ns, each
+  edge 20 ps long, and writes the tail voltage and both currents. fuslc/measure/mirror.py prints
+  ``settle_ns``, the longest time over both outputs and both steps from the last sample before
+  the edge until the current stays within 1 % of its value at the end of the hold, and the same
+  for each step. The project's row mirror_settle holds it to 1 ns.
+- The two loops are opened in ``tail_servo_loop``, the same wiring built of the parts in the
+  bench, with a zero-volt source and a zero current source at the follower's base and at the
+  pair's reference input. Middlebrook's double injection gives each loop gain from two AC runs,
+  with the outputs at 0.25 V. fuslc/measure/mirror.py prints each loop's unity-gain frequency
+  and phase margin, and ``loop_pm_deg``, the least of the two, which the project's row
+  mirror_loop_margin holds to 45 degrees. tests/test_tail_servo.py holds the bench's wiring to
+  the cell's schematic.
+- The LDO's load has its sources and n-well at 3.3 V at every corner, 10 uA is drawn from IN, and
+  OUT1 is held at IN's voltage by a unity-gain source, as at the amplifier's balance.
 
 Results
 ~~~~~~~
 
-Extracted, from ``signoff run signoff/primitives.toml`` and ``signoff sim
-signoff/primitives.toml mirror --samples 12`` at commit 9bcaf07. The schematic gave the same
-figures within 0.001 % (``--schematic``, same commit). The accuracy row is missed at slow_cold
-and stays in signoff/pending with its figure.
+Extracted, from ``signoff run signoff/primitives.toml`` at commit COMMIT. The loop figures are
+those of the parts in the bench's own wiring, which leaves out the capacitance of the servo's
+tracks.
 
-.. list-table:: Block mirrors, extracted
+.. list-table:: Tail servo, extracted
    :header-rows: 1
 
    * - corner
-     - tail IOUT1, IOUT2 (mA)
-     - tail VGS (V)
-     - tail error (%)
-     - load IOUT (uA)
-     - load VSG (V)
-     - load error (%)
+     - error at 0.25, 0.30, 0.35, 0.40 V (%)
+     - IBIAS pin (V)
+     - added (mA)
+     - settle (ns)
+     - diode loop (MHz, deg)
+     - servo loop (MHz, deg)
    * - tt
-     - 5.841
-     - 0.2875
-     - -2.650
-     - 10.000
-     - 0.9055
-     - 0.000
+     - -0.185, -0.023, +0.114, +0.230
+     - 1.210
+     - 0.479
+     - 1.542
+     - 175, 107.5
+     - 98, 87.3
    * - slow_hot
-     - 5.903
-     - 0.2755
-     - -1.620
-     - 10.000
-     - 0.8826
-     - 0.000
+     - -1.384, -1.203, -1.042, -0.899
+     - 1.142
+     - 0.463
+     - 1.020
+     - 90, 112.0
+     - 65, 88.0
    * - fast_cold
-     - 5.858
-     - 0.2804
-     - -2.374
-     - 10.000
-     - 0.8888
-     - 0.000
+     - +0.301, +0.464, +0.599, +0.710
+     - 1.237
+     - 0.490
+     - 1.510
+     - 272, 99.7
+     - 140, 86.5
    * - slow_cold
-     - 5.496
-     - 0.3632
-     - -8.400
-     - 10.000
-     - 1.0018
-     - 0.000
+     - -0.010, +0.146, +0.278, +0.389
+     - 1.354
+     - 0.495
+     - 1.527
+     - 286, 98.9
+     - 95, 89.2
 
-Over 12 mismatch samples at tt the tail's errors spread from -3.53 % to -1.54 % (sigma 0.53 %)
-on OUT1 and from -3.60 % to -1.52 % (sigma 0.57 %) on OUT2, and the load's from -0.31 % to
-+2.18 % (sigma 0.75 %). Eleven of the 36 values lie outside 3 %, all on the tail, so the stretch
-row mirror_matching is missed. The tail's spread comes mostly from its single input unit. On the
-schematic the spread was -3.32 % to -2.09 % on the tail and -1.08 % to +0.89 % on the load, with
-5 values outside.
+- Both outputs read alike at each point. mirror_accuracy holds at every corner and voltage, so
+  its pending row is gone. The largest error is -1.38 % at slow_hot.
+- The added current is at most 0.49 mA, 1.04 mW at fast_cold's 2.1 V.
+- mirror_settle is missed at every corner and stands in signoff/pending with its figures.
+- The LDO's load reads 10.000 uA and 0.000 % at every corner, with VSG 0.906 V at tt and
+  1.002 V at slow_cold.
+
+Over 12 mismatch samples at tt the tail's errors spread from -3.19 % to +4.14 %, and 11 of 108
+values lie outside 3 %, so the stretch row mirror_matching is missed (same run). The reference is
+one unit of 10 um2 against 80 um2 in the first cut, whose tail spread from -3.53 % to -1.54 %.
+
+Run once outside CI with the same bench, on the servo's netlist from the same extraction and the
+kit's corner files at ff, bcs, 125 C and 1.9 V (the crossing of review row G), the errors were
+-0.245 %, -0.074 %, +0.065 % and +0.185 % at the four voltages, the IBIAS pin sat at 1.017 V and
+the settling time was 1.10 ns. The crossing meets mirror_accuracy; its settling time is listed
+with the row. At slow_cold the error stays within 3 % down to an output voltage of 0.08 V
+(-2.01 %), and reads -7.0 % at 0.05 V.
+
+Settling time
+~~~~~~~~~~~~~
+
+A 50 mV step of the tails couples through the outputs' Cgd into the gate bus and raises the
+current by about 14 % (3.5 % of it from gds); the servo then lowers the bus by about 2 mV. The
+kick decays with the bus's own time constant under the follower and the pull-down, about 8 pF
+over 22 mS at tt (0.37 ns), and the diode loop's zero leaves an undershoot of about 1.2 % that
+recovers in the next half nanosecond. Three attempts were made, each run on extracted parts.
+
+.. list-table:: Attempts on mirror_settle
+   :header-rows: 1
+
+   * - attempt
+     - settle over the corners (ns)
+   * - parts wired in the bench, the follower's two devices in parallel (zero 2.4 kOhm, 1 pF)
+     - 1.16 to 1.74
+   * - parts wired in the bench, one follower device (zero 1.4 kOhm, 1.5 pF)
+     - 0.92 to 0.94 in a scratch sweep; 1.09 to 1.68 once drawn with long tracks
+   * - the drawn servo with short tracks (this commit)
+     - 1.02 to 1.54; a scratch sweep of the zero (8 to 13 um of rppd, 18 to 27 um cap_cmim) and
+       the feed capacitor gave 1.41 at best, and two or four more pull-down units 1.32 at best
+
+Doubling the follower's current did not reach 1 ns either, and it would cost 0.84 mW at
+fast_cold, where the core power row leaves about 1 mW. The hot corners settle overdamped and the
+cold ones undershoot, because the diode loop's gain falls with temperature with the follower's
+and the reference's gm. A compensation that tracks temperature, or a gate bus of less
+capacitance (shorter units, which widen the mismatch spread), is the next attempt.
 
 Hand calculation
 ~~~~~~~~~~~~~~~~
 
-The tail's error is predicted from the operating point as
-(0.25 V - VGS) (gds_in + gds_out) / 2 / Id, with gds of the input unit at its VGS and of an
-output unit at 0.25 V. tests/test_mirror_hand.py runs one input and one output unit with the
-kit's models, and holds the simulated error to that prediction within 10 % at tt and at
-slow_cold, and to a negative sign. The figures below are its operating points at commit
-0a77577, whose unit is the same, against the bench's extracted figure at 9bcaf07.
-
-.. list-table:: Tail error by hand and from the bench
-   :header-rows: 1
-
-   * - corner
-     - VGS (V)
-     - gds in, out (uS)
-     - by hand (%)
-     - bench, extracted (%)
-   * - tt
-     - 0.2875
-     - 69.7, 71.4
-     - -2.649
-     - -2.650
-   * - slow_cold
-     - 0.3632
-     - 71.7, 76.5
-     - -8.392
-     - -8.400
+The servo's error is predicted from its operating point: the reference unit carries IBIAS less
+the follower's base current, and an output unit carries the reference's current plus gds times
+the drain voltage that the servo leaves between them,
+100 ((0.25 V - Vd) (gds_ref + gds_out) / 2 / Id - Ib / IBIAS). tests/test_mirror_hand.py runs the
+servo's committed schematic at tt with its outputs at 0.25 V and holds the simulated error to
+that prediction within a third, with the base current positive and Vd below the tail. At commit
+COMMIT the two read -0.1845 % and -0.1822 %: +0.38 % from the 5.5 mV that the servo leaves and
+-0.56 % from 0.56 uA of base current. A swapped sign of either term reads wrong by more than a
+third.
 
 Wire resistance
 ~~~~~~~~~~~~~~~
 
-The sign-off extracts capacitance only (parasitics = "c"), so the figures above leave out the
-resistance of the wiring. Two scratch copies of the configuration gave the bench cells
-parasitics = "rc" and ran ``signoff sim ... mirror --samples 0``.
+The sign-off extracts capacitance only (parasitics = "c"). The first cut's tail was run with
+parasitics = "rc" in two scratch copies of the configuration (``signoff sim ... mirror
+--samples 0``).
 
-.. list-table:: Tail error with wire resistance (OUT1, OUT2)
+.. list-table:: First-cut tail error with wire resistance (OUT1, OUT2)
    :header-rows: 1
 
    * - corner
@@ -1598,14 +1757,13 @@ parasitics = "rc" and ran ``signoff sim ... mirror --samples 0``.
      - -7.18, -7.13
 
 - On tracks each row of the tail carries about 4 mA of source current along 450 um of 0.3 um
-  Metal2, which lifted the diode's VGS to 0.454 V at tt. By hand the output tracks also drop up
-  to about 0.15 V at the far end of a row. Near 0.25 V, 1 mV of source difference moves a unit's
-  current by about 2 %. This is why the tail is drawn on straps.
-- On straps the diode's VGS rises by 6.8 mV at tt, because its source sits in the middle of the
-  middle row's S band. The outputs gain about 1 % against the capacitance-only figures.
+  Metal2, which lifted the diode's VGS to 0.454 V at tt. This is why the tail is drawn on straps.
+- On straps the diode's VGS rose by 6.8 mV at tt, because its source sits in the middle of the
+  middle row's S band.
+- The servo has not been run with wire resistance. Its reference source still sits in the middle
+  of the S band, and the servo does not correct a source difference, so a few mV of it would
+  move the tails by about 1 % a mV.
 - The LDO's load on tracks stayed within 0.04 % of its figures above.
-- The rc extraction of the tail took about 4 minutes, so the sign-off keeps "c". The straps and
-  buses are not sized for electromigration, which nothing here checks.
 
 Spiral inductor
 ---------------

@@ -66,14 +66,19 @@ about 1.5 ns of transient for such a run against about 4 ns from a kick.
 Bias and passives
 -----------------
 
-The primitives' characterisation (doc/primitives.rst) left four points that the tank and bias
-study must settle before the QVCO's layout.
+The tail is the tail servo (doc/primitives.rst, Tail servo). A pMOS pair holds the reference
+unit's drain at the mean of the two tails through a cascode, so the tails carry 60 times IBIAS
+from 0.25 V to 0.40 V, and an npn follower on IBIAS drives the gate bus. Extracted, the tails are
+within -1.38 % to +0.71 % at the four CI corners and within -0.25 % to +0.19 % at ff, 125 C and
+1.9 V, and hold 3 % down to 0.08 V at slow_cold. The servo adds at most 0.49 mA from VCC
+(1.04 mW at fast_cold), which counts in core power with IBIAS. Its current settles in 1.02 ns to
+1.54 ns after a 50 mV step of the tails, against the 1 ns that a tune run needs, and that row
+stands in signoff/pending. The tune bench must therefore preset the gate bus with the other
+bias nodes (design review row F).
 
-- The tail mirror misses mirror_accuracy at slow_cold. Its outputs sit at the tail's 0.25 V and
-  its diode at its own VGS (0.29 V at tt, 0.36 V at slow_cold), so the output conductance takes
-  8.4 % of the current there. No unit that fits one guard ring meets 3 %. The bias must hold the
-  mirror's diode at the tail's voltage, or set the tail node at the diode's VGS with the headroom
-  of the coupling pair written out again at slow_cold.
+The primitives' characterisation (doc/primitives.rst) left three further points that the tank
+and bias study must settle before the QVCO's layout.
+
 - C2 of 7 um by 7 um is 74.6 fF in the kit's cap_cmim model, not the 60 fF of the first cut
   (6.3 um by 6.3 um gives 60.5 fF). The study takes the value from the model.
 - The cap_cmim model has no series inductance. The kit's RF MIM model, run once, puts a 14 um by

@@ -1,7 +1,7 @@
 from .cells import (CapArray, CurrentMirror, GuardRing, GuardRingSample, HbtCrossPair, HbtDiffPair,
-                    ResArray, SpiralInductor, VaractorArray)
+                    MosPair, ResArray, SpiralInductor, VaractorArray)
 from .kit import KIT, ParameterError, ToolError
 
 __all__ = ["CapArray", "CurrentMirror", "GuardRing", "GuardRingSample", "HbtCrossPair",
-           "HbtDiffPair", "ResArray", "SpiralInductor", "VaractorArray", "KIT", "ParameterError",
-           "ToolError"]
+           "HbtDiffPair", "MosPair", "ResArray", "SpiralInductor", "VaractorArray", "KIT",
+           "ParameterError", "ToolError"]

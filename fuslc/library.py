@@ -1,5 +1,6 @@
 from .cells import (CapArray, CurrentMirror, GuardRingSample, HbtCrossPair, HbtDiffPair,
-                    ResArray, SpiralInductor, VaractorArray)
+                    MosPair, ResArray, SpiralInductor, TailServo, VaractorArray)
+from .cells import tail_servo as servo
 from .cells.tank import TankCell
 from .kit import ParameterError
 
@@ -7,6 +8,10 @@ QVCO_COIL = SpiralInductor(d=50.0, w=5.0, s=2.1, tap=True, lead_l=20.0, lead_w=5
                            tap_w=5.0)
 TANK_VARACTOR = VaractorArray(w=2.0, l=0.13, fingers=10, dummies=1, per_row=10)
 C2 = CapArray(w=7.0, l=7.0)
+
+# QVCO TAIL SERVO
+TAIL_SERVO = TailServo()
+TAIL_ARRAY = TAIL_SERVO.array
 
 # SIGN-OFF CELLS
 # The QVCO's first cut, the edges of each accepted parameter range, and the parameter sets that
@@ -97,6 +102,21 @@ PRIMITIVES = (
                   straps=True),
     CurrentMirror("sg13_hv_nmos", w=10.0, l=0.45, fingers=16, ratios=(2, 2),
                   pattern="common_centroid", per_row=5, straps=True),
+
+    TAIL_ARRAY,
+    servo.PAIR,
+    servo.LOAD,
+    servo.CASCODE,
+    servo.COLLECTOR,
+    servo.ZERO,
+    servo.BIAS,
+    servo.SENSE,
+    servo.ZERO_CAP,
+    TAIL_SERVO,
+    CurrentMirror("sg13_lv_nmos", w=0.3, l=0.13, fingers=2, ratios=(1,), dummies=0, diode=False),
+    MosPair("sg13_lv_nmos", w=0.3, l=0.13, fingers=2, dummies=0),
+    MosPair("sg13_hv_pmos", w=10.0, l=10.0, fingers=16, dummies=4),
+    MosPair("sg13_hv_nmos", w=2.24, l=0.45, fingers=2, straps=True),
 
     QVCO_COIL,
     SpiralInductor(d=15.48, w=2.0, s=2.1, lead_l=30.0, lead_w=2.0),

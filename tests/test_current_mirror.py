@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from fuslc import CurrentMirror, ParameterError, ToolError
+from fuslc import CurrentMirror, MosPair, ParameterError, ToolError
 from fuslc.cells import current_mirror
 from fuslc.cells.current_mirror import bands, interleave
 from fuslc.kitcells import MosRowGeometry
@@ -311,3 +311,103 @@ def test_sign_off_holds_both_block_mirrors():
     assert CurrentMirror(**QVCO_TAIL).name in names
     assert CurrentMirror(**LDO_LOAD).name in names
     assert {cell.device for cell in MIRRORS} == set(L_MIN)
+
+
+# OPEN REFERENCE
+
+SERVO_TAIL = dict(device="sg13_lv_nmos", w=10.0, l=0.5, fingers=2, ratios=(60, 60, 4),
+                  per_row=42, straps=True, diode=False)
+
+
+def test_open_reference_has_its_own_port_and_name():
+    cell = CurrentMirror(**SERVO_TAIL)
+    assert cell.name == "mirror_lvn_w10_l05_f2_r60x60x4_id_d1_p42_s_o"
+    assert [port.name for port in cell.ports()] == ["IN", "OUT1", "OUT2", "OUT3", "REF", "S",
+                                                     "B"]
+    assert CurrentMirror(**small()).name + "_o" == CurrentMirror(**small(diode=False)).name
+
+
+def test_open_reference_schematic():
+    devices = CurrentMirror(**SERVO_TAIL).schematic().devices
+    assert len(devices) == 125
+    assert Counter(device.nets["D"] for device in devices) == {"REF": 1, "OUT1": 60, "OUT2": 60,
+                                                               "OUT3": 4}
+    reference = [device for device in devices if device.name == "MIN"]
+    assert len(reference) == 1 and reference[0].nets["D"] == "REF"
+    assert all(device.nets["G"] == "IN" for device in devices)
+
+
+def test_open_reference_keeps_the_middle_place_and_gets_a_bus():
+    cell = CurrentMirror(**SERVO_TAIL)
+    placement = cell.placement()
+    assert placement[1][21] == "IN"
+    plan = cell.plan(cell.estimated_row)
+    assert list(plan.buses) == ["S", "IN", "OUT1", "OUT2", "OUT3", "REF"]
+    middle = [net for net, _, _ in plan.lines[1]]
+    assert "REF" in middle and "IN" not in middle
+
+
+@pytest.mark.parametrize("flag", [0, 1, "no", None])
+def test_open_reference_flag_must_be_boolean(flag):
+    with pytest.raises(ParameterError, match="diode must be True or False"):
+        CurrentMirror(**small(diode=flag))
+
+
+# MOS PAIR
+
+PAIRS = [cell for cell in PRIMITIVES if isinstance(cell, MosPair)]
+
+
+def pair(**values):
+    base = dict(device="sg13_lv_nmos", w=1.0, l=0.13, fingers=2, dummies=0)
+    base.update(values)
+    return base
+
+
+def test_pair_name_ports_and_schematic():
+    cell = MosPair(**pair(device="sg13_lv_pmos", w=5.0, l=0.5, dummies=1))
+    assert cell.name == "mospair_lvp_w5_l05_f2_d1"
+    assert [port.name for port in cell.ports()] == ["D1", "G1", "D2", "G2", "S", "B"]
+    devices = cell.schematic().devices
+    assert [(device.name, device.nets) for device in devices] == [
+        ("M1", {"D": "D1", "G": "G1", "S": "S", "B": "B"}),
+        ("M2", {"D": "D2", "G": "G2", "S": "S", "B": "B"})]
+    assert {device.properties["w"] for device in devices} == {"10u"}
+    assert "ratios" not in cell.note() and "per_row" not in cell.note()
+
+
+def test_pair_rows_have_their_own_gate_buses():
+    cell = MosPair(**pair())
+    plan = cell.plan(cell.estimated_row)
+    assert list(plan.buses) == ["S", "D1", "D2", "G1", "G2"]
+    assert [[net for net, _, _ in lines] for lines in plan.lines] == [["S", "D1"], ["S", "D2"]]
+    assert [cell.gate_net(index) for index in range(2)] == ["G1", "G2"]
+
+
+@pytest.mark.parametrize("values, says", [
+    (pair(ratios=(2,)), "ratios"), (pair(ratios=(1, 1)), "ratios"),
+    (pair(pattern="common_centroid"), "pattern"), (pair(per_row=2), "per_row"),
+    (pair(diode=False), "diode"), (pair(w=0.29), "Cnt.a"), (pair(w=10.01), "outside"),
+    (pair(l=0.12), "length"), (pair(fingers=3), "odd"), (pair(fingers=18), "outside"),
+    (pair(dummies=5), "dummies"), (pair(device="sg13_hv_nmos", l=0.44), "length"),
+    (pair(w=2.23, straps=True), "straps"), (pair(kit="nokit"), "nokit"),
+])
+def test_pair_refuses(values, says, tmp_path):
+    with pytest.raises(ParameterError, match=says):
+        MosPair(**values).build(tmp_path)
+    assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("values", [
+    pair(w=0.3), pair(w=10.0), pair(l=10.0), pair(fingers=16), pair(dummies=4),
+    pair(w=2.24, straps=True), pair(device="sg13_hv_pmos", l=0.4),
+])
+def test_pair_accepts_the_edges(values):
+    MosPair(**values)
+
+
+def test_sign_off_holds_the_pair_edges():
+    names = {cell.name for cell in PAIRS}
+    assert {"mospair_lvn_w03_l013_f2_d0", "mospair_hvp_w10_l10_f16_d4",
+            "mospair_hvn_w2p24_l045_f2_d1_s"} <= names
+    assert "mirror_lvn_w03_l013_f2_r1_id_d0_p1_o" in {cell.name for cell in MIRRORS}

@@ -163,6 +163,7 @@ class CurrentMirror(Cell):
     dummies: int = 1
     per_row: int = 1
     straps: bool = False
+    diode: bool = True      # False: the input unit's drain is its own port, REF
     kit: str = KIT
 
     primitive = "current mirror"
@@ -196,8 +197,10 @@ class CurrentMirror(Cell):
             require_int(f"ratio of OUT{index}", ratio, *RATIO)
         require_int("dummies", self.dummies, *DUMMIES)
         require_int("units per row", self.per_row, *PER_ROW)
-        if not isinstance(self.straps, bool):
-            raise ParameterError(f"straps must be True or False, not {self.straps!r}")
+        for flag in ("straps", "diode"):
+            if not isinstance(getattr(self, flag), bool):
+                raise ParameterError(f"{flag} must be True or False, not "
+                                     f"{getattr(self, flag)!r}")
         if self.per_row > self.units:
             raise ParameterError(f"units per row = {self.per_row} is more than the "
                                  f"{self.units} units")
@@ -229,11 +232,18 @@ class CurrentMirror(Cell):
         ratios = "x".join(str(ratio) for ratio in self.ratios)
         return (f"mirror_{self.kind.token}_w{um_token(self.w)}_l{um_token(self.l)}"
                 f"_f{self.fingers}_r{ratios}_{PATTERNS[self.pattern]}_d{self.dummies}"
-                f"_p{self.per_row}{'_s' if self.straps else ''}")
+                f"_p{self.per_row}{'_s' if self.straps else ''}{'' if self.diode else '_o'}")
 
     @property
     def nets(self):
-        return ["IN"] + [f"OUT{index}" for index in range(1, len(self.ratios) + 1)]
+        outputs = [f"OUT{index}" for index in range(1, len(self.ratios) + 1)]
+        return ["IN"] + outputs + ([] if self.diode else ["REF"])
+
+    def drain_net(self, unit):
+        return "REF" if unit == "IN" and not self.diode else unit
+
+    def gate_net(self, row_index):
+        return "IN"
 
     @property
     def counts(self):
@@ -284,7 +294,8 @@ class CurrentMirror(Cell):
             for net in row:
                 count[net] = count.get(net, 0) + 1
                 name = "MIN" if net == "IN" else f"M{net}_{count[net]}"
-                sheet.add(self.device, name, {"D": net, "G": "IN", "S": "S", "B": "B"},
+                sheet.add(self.device, name, {"D": self.drain_net(net), "G": "IN", "S": "S",
+                                              "B": "B"},
                           {"w": f"{self.fingers * self.w:g}u", "l": f"{self.l:g}u",
                            "ng": self.fingers, "m": 1, "model": self.device,
                            "spiceprefix": "X"})
@@ -307,7 +318,7 @@ class CurrentMirror(Cell):
         return DUMMY_SPACE_UM + self.l + (self.dummies - 1) * pitch
 
     def row_nets(self, row):
-        present = set(row)
+        present = {self.drain_net(unit) for unit in row}
         return ["S"] + [net for net in self.nets if net in present]
 
     def plan(self, row_shape):
@@ -325,7 +336,8 @@ class CurrentMirror(Cell):
             nets = self.row_nets(row)
             if self.straps:
                 origin_y = y - shape.bbox.y1
-                weights = {net: row.count(net) for net in nets}
+                drains = [self.drain_net(unit) for unit in row]
+                weights = {net: drains.count(net) for net in nets}
                 weights["S"] = len(row)
                 low, high = shape.span
                 row_lines = tuple((net, origin_y + bottom, origin_y + top)
@@ -410,7 +422,7 @@ class CurrentMirror(Cell):
             self.draw_dummies(script, geometry, x, y)
 
             columns = [column.moved(x, y) for column in geometry.columns]
-            owners = ["S" if number % 2 == 0 else row[number // self.fingers]
+            owners = ["S" if number % 2 == 0 else self.drain_net(row[number // self.fingers])
                       for number in range(len(columns))]
             for net, bottom, top in lines:
                 own = [column for column, owner in zip(columns, owners) if owner == net]
@@ -431,9 +443,9 @@ class CurrentMirror(Cell):
                     script.paint("via2", Rect(bus.x1, line.y1, bus.x2,
                                               line.y2).grown(-VIA_INSET_UM))
 
-            # Gate strap to the IN bus, which closes the diode connection
+            # Gate strap to the gate bus, which closes the diode connection
             strap = geometry.gate_strap.moved(x, y)
-            bus = plan.buses["IN"]
+            bus = plan.buses[self.gate_net(index)]
             script.paint("metal2", Rect(strap.x1, strap.y1, bus.x2, strap.y2))
             if self.straps:
                 pad = Rect(bus.x1, strap.y1 - GATE_PAD_UM, bus.x2, strap.y2 + GATE_PAD_UM)
@@ -473,3 +485,61 @@ class CurrentMirror(Cell):
             right = activ.x2 + DUMMY_SPACE_UM + step * pitch
             for x1 in (left, right):
                 script.paint("poly", Rect(x1, y + bottom, x1 + self.l, y + top))
+
+
+@dataclass(frozen=True)
+class MosPair(CurrentMirror):
+    """Two equal devices with a common source, each its own row with its own gate and drain.
+
+    The rows, tracks, straps, buses and ring are the mirror's. Wired in parallel by its parent,
+    a pair also serves as one device of twice the width.
+    """
+
+    primitive = "MOS pair"
+
+    def __post_init__(self):
+        fixed = {"ratios": (1,), "pattern": "interdigitated", "per_row": 1, "diode": True}
+        for field, value in fixed.items():
+            given = getattr(self, field)
+            if (tuple(given) if isinstance(given, list) else given) != value:
+                raise ParameterError(f"a MOS pair takes no {field} (given {given!r})")
+        super().__post_init__()
+
+    @property
+    def name(self):
+        return (f"mospair_{self.kind.token}_w{um_token(self.w)}_l{um_token(self.l)}"
+                f"_f{self.fingers}_d{self.dummies}{'_s' if self.straps else ''}")
+
+    def parameters(self):
+        return {key: value for key, value in super().parameters().items()
+                if key not in ("ratios", "pattern", "per_row", "diode")}
+
+    @property
+    def nets(self):
+        return ["D1", "D2", "G1", "G2"]
+
+    @property
+    def counts(self):
+        return [1, 1]
+
+    def drain_net(self, unit):
+        return unit
+
+    def gate_net(self, row_index):
+        return f"G{row_index + 1}"
+
+    def placement(self):
+        return [["D1"], ["D2"]]
+
+    def ports(self):
+        return [Port(net, "inout") for net in ("D1", "G1", "D2", "G2", "S", "B")]
+
+    def schematic(self):
+        sheet = Schematic(self.ports(), self.note())
+        for side in ("1", "2"):
+            sheet.add(self.device, f"M{side}", {"D": f"D{side}", "G": f"G{side}", "S": "S",
+                                                "B": "B"},
+                      {"w": f"{self.fingers * self.w:g}u", "l": f"{self.l:g}u",
+                       "ng": self.fingers, "m": 1, "model": self.device,
+                       "spiceprefix": "X"})
+        return sheet
