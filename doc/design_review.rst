@@ -724,3 +724,51 @@ own unit, such as 1 pm on Magic's npn le and we, and 1e-9 um on grid snapping. b
 prints its figures with ``print``, seven digits, and no readback of its own was added. The
 inductor model's and the fit's reports round their figures for the notes. signoff judges none of
 them, and the committed tables keep every digit. They are left as they are.
+
+The tail servo
+--------------
+
+Rows E, F and G of the third review of the plan concern the QVCO's tail mirror. The repair that
+answers them is the tail servo (doc/primitives.rst, Tail servo), and each row takes its fix and
+what covers it here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 30 20
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - E
+     - While the QVCO oscillates the coupling pair's tail follows the higher of its bases, so its
+       mean rises to 0.30 V at tt and 0.32 V at fast_cold for 0.2 V on each base, where a plain
+       mirror gives +3.7 % and +6.7 %. The mirror bench held the outputs at a static 0.25 V.
+     - high
+     - The reference unit's drain is held at the tails' mean by a pMOS pair through a cascode,
+       so the tails carry 60 times IBIAS whatever their voltage. The mirror bench judges
+       mirror_accuracy at 0.25 V, 0.30 V, 0.35 V and 0.40 V.
+     - benches/mirror.sp at every CI corner: -1.38 % to +0.71 %, extracted. The tune bench's
+       tail voltage and core power with the oscillation running are step 6a's.
+   * - F
+     - The gate bus of 121 units (49 pF) was driven by the diode's 1.7 mS, a 29 ns time constant,
+       so a short tune run read core power on an unsettled bias and a start-up from the tail
+       enable took about 140 ns.
+     - high
+     - The units are 20/0.5 instead of 80/1 (about 8 pF of gate bus), and an npn follower on
+       IBIAS drives the bus with four pull-down units of the array (about 45 Ohm at tt). The
+       bench prints the time for the tails to settle within 1 % after a 50 mV step, held to
+       1 ns by the project's row mirror_settle.
+     - benches/mirror.sp and fuslc/measure/mirror.py: 1.02 ns to 1.54 ns, extracted, so the row
+       is missed and stands in signoff/pending with three attempts recorded in
+       doc/primitives.rst. The settling is now in nanoseconds rather than tens of them, but the
+       tune and start-up benches must still preset the gate bus (step 6a and 6b).
+   * - G
+     - With the reference gate taken from the top of a cascode, the reference drain sits below
+       its gate, so at ff, 125 C and 1.9 V (VGS 0.193 V) it cannot reach 0.25 V: +5.4 %.
+     - medium
+     - The servo's reference drain is set by the pair through the cascode, apart from the gate,
+       so it sits above or below the gate as the tail needs.
+     - The crossing ff, bcs, 125 C, 1.9 V, run once outside CI with the same bench: -0.25 % to
+       +0.19 % over the four tail voltages, settling 1.10 ns (doc/primitives.rst, Tail servo).

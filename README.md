@@ -19,9 +19,11 @@ and our own extraction ahead of the QVCO.
 | MOS varactor array | `VaractorArray` | sg13_lv_nmos (Magic generator) | `w`, `l`, `fingers`, `dummies`, `per_row` | G, T, SUB |
 | MIM capacitor array | `CapArray` | cap_cmim (Magic generator) | `w`, `l`, `rows`, `columns`, `dummies` | PLUS, MINUS |
 | rppd resistor array | `ResArray` | rppd (Magic generator, EXTBlock added by KLayout) | `w`, `l`, `segments`, `connection`, `dummies` | PLUS, MINUS, SUB |
-| current mirror | `CurrentMirror` | sg13_lv_nmos, sg13_hv_nmos, sg13_lv_pmos, sg13_hv_pmos (Magic generator) | `device`, `w`, `l`, `fingers`, `ratios`, `pattern`, `dummies`, `per_row`, `straps` | IN, OUT1 to OUTN, S, B |
+| current mirror | `CurrentMirror` | sg13_lv_nmos, sg13_hv_nmos, sg13_lv_pmos, sg13_hv_pmos (Magic generator) | `device`, `w`, `l`, `fingers`, `ratios`, `pattern`, `dummies`, `per_row`, `straps`, `diode` | IN, OUT1 to OUTN, REF (open reference only), S, B |
+| MOS pair | `MosPair` | as the current mirror, one row a device | `device`, `w`, `l`, `fingers`, `dummies`, `straps` | D1, G1, D2, G2, S, B |
 | spiral inductor | `SpiralInductor` | TopMetal2 coil with TopMetal1 crossings, drawn by Magic; IND pins and texts added by KLayout | `d`, `w`, `s`, `turns`, `tap`, `lead_l`, `lead_w`, `tap_l`, `tap_w` | LA, LB, LC (tapped only), SUB |
 | tank test cell | `TankCell` | a centre-tapped `SpiralInductor`, a `VaractorArray` from P to N and one `CapArray` from each side to VSS, placed from their own GDS | `inductor`, `varactor`, `capacitor` | P, N, C, VSS |
+| tail servo | `TailServo` | a `CurrentMirror` array with an open reference, held at its tails' mean by a `MosPair` amplifier through a cascode, its gate bus driven by an `HbtDiffPair` follower, with `ResArray` and `CapArray` parts, placed from their own GDS | `array` | IBIAS, OUT1, OUT2, VCC, VSS |
 
 A cell's name carries every parameter that changes the drawing, for example
 `varactor_w2_l013_f64_d1_r16` (w = 2 um, l = 0.13 um, 64 fingers, one dummy at each row end, 16
