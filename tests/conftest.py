@@ -14,12 +14,14 @@ def tiny_varactor():
 
 @pytest.fixture
 def printed(tmp_path, capsys):
-    """Run a measure module's main on a data file and hold each printed figure, read back,
-    to the figure that its report computes, within 1e-6 of it."""
-    def check(main, text, expected):
-        path = tmp_path / "bench.dat"
-        path.write_text(text)
-        assert main([str(path)]) == 0
+    """Run a measure module's main on its data files (one text, or a tuple of texts) and hold
+    each printed figure, read back, to the figure that its report computes, within 1e-6 of it."""
+    def check(main, texts, expected):
+        paths = []
+        for index, text in enumerate((texts,) if isinstance(texts, str) else texts):
+            paths.append(tmp_path / f"bench{index + 1}.dat")
+            paths[-1].write_text(text)
+        assert main([str(path) for path in paths]) == 0
         figures = {}
         for line in capsys.readouterr().out.splitlines():
             match = re.fullmatch(r"(\w+) = (\S+)", line)

@@ -1,10 +1,9 @@
 import math
-import re
 from pathlib import Path
 
 import pytest
 
-from fuslc.measure import MeasureError, mirror
+from fuslc.measure import MeasureError, load, mirror
 
 I0 = 6e-3               # A, each output's current
 LEVEL = 0.25            # V, tail voltage before the up step
@@ -336,33 +335,14 @@ def bench_files(tmp_path):
     return write
 
 
-@pytest.fixture
-def printed_pair(bench_files, capsys):
-    """Run main on a step file and a loop file and hold each printed figure, read back, to the
-    figure that report computes, within 1e-6 of it."""
-    def check(step, loop, expected):
-        assert mirror.main(bench_files(step, loop)) == 0
-
-        # Figures read back
-        figures = {}
-        for line in capsys.readouterr().out.splitlines():
-            match = re.fullmatch(r"(\w+) = (\S+)", line)
-            assert match, f"unparsed line: {line!r}"
-            figures[match[1]] = float(match[2])
-        assert list(figures) == list(expected)
-        for name, value in expected.items():
-            assert figures[name] == pytest.approx(value, rel=1e-6, abs=0), name
-    return check
-
-
-def test_printed_figures_read_back_as_reported(printed_pair):
+def test_printed_figures_read_back_as_reported(printed):
     step = step_text(up=(settling_current(0.3456789e-9, 1), None))
     loop = loop_text(two_poles(1234.5, 1.2345e6, 0.987654e9), two_poles(*ABOVE_45))
     expected = mirror.report(mirror.read_step(step), mirror.read_loops(loop))
     assert list(expected) == ["settle_ns", "settle_up_ns", "settle_down_ns",
                               "diode_loop_fu_mhz", "diode_loop_pm_deg",
                               "servo_loop_fu_mhz", "servo_loop_pm_deg", "loop_pm_deg"]
-    printed_pair(step, loop, expected)
+    printed(mirror.main, (step, loop), expected)
 
 
 @pytest.mark.parametrize("missing", [0, 1])
@@ -371,7 +351,7 @@ def test_missing_file_fails(bench_files, capsys, missing):
     texts[missing] = None
     paths = bench_files(*texts)
     with pytest.raises(MeasureError, match="was not written"):
-        mirror.load(Path(paths[missing]), mirror.read_step)
+        load(Path(paths[missing]), mirror.read_step)
     assert mirror.main(paths) == 1
     assert f"{paths[missing]} was not written" in capsys.readouterr().err
 

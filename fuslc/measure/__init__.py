@@ -34,17 +34,27 @@ def single_row(text, width, expected):
     return numeric_rows(text, width)[0][1]
 
 
-def run(bench, argv, measure):
-    """Read the one data file that a bench wrote, and print its figures as `name = value`."""
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1:
-        print(f"usage: python -m fuslc.measure.{bench} DATAFILE", file=sys.stderr)
-        return 2
-    path = Path(argv[0])
+def load(path, measure):
+    """The figures that measure reads from one data file of a bench."""
+    if not path.is_file():
+        raise MeasureError(f"{path} was not written")
     try:
-        if not path.is_file():
-            raise MeasureError(f"{path} was not written")
-        values = measure(path.read_text())
+        return measure(path.read_text())
+    except (OSError, UnicodeDecodeError, MeasureError) as error:
+        raise MeasureError(f"{path}: {error}") from None
+
+
+def run(bench, argv, *measures, files=("DATAFILE",)):
+    """Read the data files that a bench wrote, one measure each, and print their figures as
+    `name = value`."""
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != len(measures):
+        print(f"usage: python -m fuslc.measure.{bench} {' '.join(files)}", file=sys.stderr)
+        return 2
+    try:
+        values = {}
+        for name, measure in zip(argv, measures):
+            values.update(load(Path(name), measure))
     except MeasureError as error:
         print(f"{bench}: {error}", file=sys.stderr)
         return 1

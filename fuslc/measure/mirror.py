@@ -1,9 +1,8 @@
 import cmath
 import math
 import sys
-from pathlib import Path
 
-from . import MeasureError, numeric_rows
+from . import MeasureError, numeric_rows, run
 
 STEP_COLUMNS = ("time", "vtail", "iout1", "iout2")
 LOOP_COLUMNS = ("frequency", "diode_re", "diode_im", "servo_re", "servo_im")
@@ -207,29 +206,9 @@ def report(columns, loops):
     return {**settling(columns), **loop_margins(loops)}
 
 
-def load(path, measure):
-    if not path.is_file():
-        raise MeasureError(f"{path} was not written")
-    try:
-        return measure(path.read_text())
-    except (OSError, UnicodeDecodeError, MeasureError) as error:
-        raise MeasureError(f"{path}: {error}") from None
-
-
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 2:
-        print("usage: python -m fuslc.measure.mirror STEPFILE LOOPFILE", file=sys.stderr)
-        return 2
-    try:
-        values = {**load(Path(argv[0]), lambda text: settling(read_step(text))),
-                  **load(Path(argv[1]), lambda text: loop_margins(read_loops(text)))}
-    except MeasureError as error:
-        print(f"mirror: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.10g}")
-    return 0
+    return run("mirror", argv, lambda text: settling(read_step(text)),
+               lambda text: loop_margins(read_loops(text)), files=("STEPFILE", "LOOPFILE"))
 
 
 if __name__ == "__main__":
