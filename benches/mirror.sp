@@ -54,7 +54,9 @@ set wr_singlescale
 set wr_vecnames
 
 * TAIL OVER ITS VOLTAGES
-* Each output is judged under one name, so the name is printed once for each.
+* Each output is judged under one name, so the name is printed once for each. The operating
+* points also go to a file, as the settled currents of the step below.
+echo "* tail servo operating points" > mirror_levels.dat
 foreach vtail 0.25 0.30 0.35 0.40
   alter vtout1 dc = $vtail
   alter vtout2 dc = $vtail
@@ -65,6 +67,9 @@ foreach vtail 0.25 0.30 0.35 0.40
   let tail_ibias_v = v(ibias)
   let tail_added_ma = (-i(vcc) - 100u) * 1e3
   print tail_v tail_iout1_ma tail_iout2_ma tail_ibias_v tail_added_ma
+  let iout1 = -i(vtout1)
+  let iout2 = -i(vtout2)
+  print tail_v iout1 iout2 >> mirror_levels.dat
   let ratio_error_pct = 100 * (-i(vtout1) / (60 * 100u) - 1)
   print ratio_error_pct
   let ratio_error_pct = 100 * (-i(vtout2) / (60 * 100u) - 1)

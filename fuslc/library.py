@@ -113,6 +113,8 @@ PRIMITIVES = (
     servo.SENSE,
     servo.ZERO_CAP,
     TAIL_SERVO,
+    TailServo(CurrentMirror("sg13_lv_nmos", w=5.3, l=0.13, fingers=2, ratios=(1, 1, 4),
+                            dummies=0, per_row=7, straps=True, diode=False)),
     CurrentMirror("sg13_lv_nmos", w=0.3, l=0.13, fingers=2, ratios=(1,), dummies=0, diode=False),
     MosPair("sg13_lv_nmos", w=0.3, l=0.13, fingers=2, dummies=0),
     MosPair("sg13_hv_pmos", w=10.0, l=10.0, fingers=16, dummies=4),

@@ -79,8 +79,16 @@ def step_text(**cases):
     return table(mirror.STEP_COLUMNS, step_rows(**cases))
 
 
-def settled(text):
-    return mirror.settling(mirror.read_step(text))
+def levels_text(points=((LEVEL, I0, I0), (LEVEL + 0.05, I0, I0))):
+    """The operating points as the bench prints them, after its comment line."""
+    lines = ["* tail servo operating points"]
+    for tail, first, second in points:
+        lines += [f"tail_v = {tail:.10g}", f"iout1 = {first:.10g}", f"iout2 = {second:.10g}"]
+    return "\n".join(lines) + "\n"
+
+
+def settled(text, levels=None):
+    return mirror.settling(mirror.read_step(text), mirror.read_levels(levels or levels_text()))
 
 
 def test_first_order_settling_by_hand():
@@ -164,7 +172,8 @@ def test_steps_not_as_expected_fail(shape, says):
 
 def test_step_sizes_within_two_millivolts_pass():
     shape = shifted(lambda sample: edge(sample, UP, 0.0519) + edge(sample, DOWN, -0.0481))
-    assert settled(step_text(tail=shape))["settle_ns"] == pytest.approx(
+    points = ((LEVEL + 0.0519, I0, I0), (LEVEL + 0.0038, I0, I0))
+    assert settled(step_text(tail=shape), levels_text(points))["settle_ns"] == pytest.approx(
         hand_settling(TAU), abs=DT_NS)
 
 
@@ -326,9 +335,10 @@ def test_garbled_loop_file_fails(text, says):
 
 @pytest.fixture
 def bench_files(tmp_path):
-    def write(step, loop):
-        paths = [tmp_path / "mirror_step.dat", tmp_path / "mirror_loop.dat"]
-        for path, text in zip(paths, (step, loop)):
+    def write(step, loop, levels=levels_text()):
+        paths = [tmp_path / "mirror_levels.dat", tmp_path / "mirror_step.dat",
+                 tmp_path / "mirror_loop.dat"]
+        for path, text in zip(paths, (levels, step, loop)):
             if text is not None:
                 path.write_text(text)
         return [str(path) for path in paths]
@@ -338,18 +348,19 @@ def bench_files(tmp_path):
 def test_printed_figures_read_back_as_reported(printed):
     step = step_text(up=(settling_current(0.3456789e-9, 1), None))
     loop = loop_text(two_poles(1234.5, 1.2345e6, 0.987654e9), two_poles(*ABOVE_45))
-    expected = mirror.report(mirror.read_step(step), mirror.read_loops(loop))
+    expected = mirror.report(mirror.read_levels(levels_text()), mirror.read_step(step),
+                             mirror.read_loops(loop))
     assert list(expected) == ["settle_ns", "settle_up_ns", "settle_down_ns",
                               "diode_loop_fu_mhz", "diode_loop_pm_deg",
                               "servo_loop_fu_mhz", "servo_loop_pm_deg", "loop_pm_deg"]
-    printed(mirror.main, (step, loop), expected)
+    printed(mirror.main, (levels_text(), step, loop), expected)
 
 
-@pytest.mark.parametrize("missing", [0, 1])
+@pytest.mark.parametrize("missing", [0, 1, 2])
 def test_missing_file_fails(bench_files, capsys, missing):
-    texts = [step_text(), loop_text(two_poles(*WIDE), two_poles(*WIDE))]
+    texts = [levels_text(), step_text(), loop_text(two_poles(*WIDE), two_poles(*WIDE))]
     texts[missing] = None
-    paths = bench_files(*texts)
+    paths = bench_files(texts[1], texts[2], texts[0])
     with pytest.raises(MeasureError, match="was not written"):
         load(Path(paths[missing]), mirror.read_step)
     assert mirror.main(paths) == 1
@@ -364,13 +375,66 @@ def test_garbled_file_fails_in_main(bench_files, capsys):
 
 
 def test_binary_file_fails_in_main(bench_files, tmp_path, capsys):
-    paths = bench_files(None, None)
+    paths = bench_files(None, None, None)
+    (tmp_path / "mirror_levels.dat").write_text(levels_text())
     (tmp_path / "mirror_step.dat").write_bytes(b"\xff\xfe\x00garbage")
     assert mirror.main(paths) == 1
     assert "mirror_step.dat" in capsys.readouterr().err
 
 
-@pytest.mark.parametrize("argv", [[], ["step.dat"], ["step.dat", "loop.dat", "extra.dat"]])
+@pytest.mark.parametrize("argv", [[], ["levels.dat", "step.dat"],
+                                  ["levels.dat", "step.dat", "loop.dat", "extra.dat"]])
 def test_wrong_argument_count_prints_usage(argv, capsys):
     assert mirror.main(argv) == 2
     assert capsys.readouterr().err.startswith("usage: python -m fuslc.measure.mirror")
+
+
+# OPERATING POINTS
+
+
+def slow_tail(elapsed):
+    # A current 1.5 % low that creeps back with 29 ns, the time constant of the first cut's
+    # gate bus: settled against the end of its own hold it would read at once.
+    return I0 * (1 - 0.015 * math.exp(-elapsed / 29e-9))
+
+
+def test_a_slow_tail_has_not_settled_against_its_operating_point():
+    with pytest.raises(MeasureError, match="iout1 after the up step: still -1.26 % off at 5 ns"):
+        settled(step_text(up=(slow_tail, None)))
+
+
+def test_settling_is_read_against_the_operating_point():
+    # Each output ends its hold 0.5 % above its operating point, so against the end of the hold
+    # both would read 0.4605 ns; against the operating point they read longer.
+    points = ((LEVEL, I0 / 1.005, I0 / 1.005), (LEVEL + 0.05, I0 / 1.005, I0 / 1.005))
+    values = settled(step_text(), levels_text(points))
+    amplitude = (1 + AMPLITUDE) * 1.005 - 1
+    # Excursion above 1 % of the lower point: 1.005 (1 + 0.1 exp(-t / tau)) = 1.01
+    by_hand = TAU * math.log(AMPLITUDE * 1.005 / (1.01 - 1.005)) * 1e9
+    assert amplitude > AMPLITUDE
+    assert values["settle_up_ns"] == pytest.approx(by_hand, abs=DT_NS)
+    assert values["settle_up_ns"] > hand_settling(TAU) + 0.1
+
+
+@pytest.mark.parametrize("text, says", [
+    ("", "comment"),
+    ("tail_v = 0.25\niout1 = 0.006\niout2 = 0.006\n", "comment"),
+    ("* points\ntail_v = 0.25\niout1 = 0.006\n", "whole operating points"),
+    ("* points\ntail_v = 0.25\niout2 = 0.006\niout1 = 0.006\n", "expected iout1"),
+    ("* points\ntail_v = 0.25\niout1 = x\niout2 = 0.006\n", "not a number"),
+    ("* points\ntail_v = 0.25\niout1 = nan\niout2 = 0.006\n", "not finite"),
+    ("* points\ntail_v = 0.25\niout1 = 0\niout2 = 0.006\n", "carries"),
+    ("* points\n", "0 values"),
+])
+def test_garbled_operating_points_fail(text, says):
+    with pytest.raises(MeasureError, match=says):
+        mirror.read_levels(text)
+
+
+@pytest.mark.parametrize("points", [
+    ((LEVEL, I0, I0),),
+    ((LEVEL, I0, I0), (LEVEL + 0.05, I0, I0), (LEVEL + 0.0505, I0, I0)),
+])
+def test_a_step_needs_exactly_one_operating_point(points):
+    with pytest.raises(MeasureError, match="operating points at"):
+        settled(step_text(), levels_text(points))

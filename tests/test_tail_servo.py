@@ -28,6 +28,8 @@ def test_qvco_servo_name_and_ports():
     ({"diode": True}, "diode=False"),
     ({"ratios": (60, 60)}, "2 outputs"),
     ({"ratios": (60, 60, 4, 1)}, "4 outputs"),
+    ({"ratios": (60, 60, 8), "per_row": 43}, "4 pull-down units on OUT3, not 8"),
+    ({"ratios": (60, 60, 3)}, "4 pull-down units on OUT3, not 3"),
     ({"straps": False, "per_row": 63}, "straps"),
 ])
 def test_refuses_an_array_it_cannot_wire(change, says, tmp_path):
@@ -42,6 +44,14 @@ def test_refuses_a_wrong_kit_and_a_wrong_part(tmp_path):
     with pytest.raises(ParameterError, match="CurrentMirror"):
         TailServo(tail_servo.PAIR)
     assert list(tmp_path.iterdir()) == []
+
+
+def test_the_smallest_array_is_a_sign_off_cell():
+    names = {cell.name for cell in PRIMITIVES if isinstance(cell, TailServo)}
+    assert names == {TAIL_SERVO.name, "servo_mirror_lvn_w5p3_l013_f2_r1x1x4_id_d0_p7_s_o"}
+    with pytest.raises(ParameterError, match="straps"):
+        CurrentMirror(**{**ARRAY, "w": 5.29, "l": 0.13, "ratios": (1, 1, 4), "dummies": 0,
+                         "per_row": 7})
 
 
 def test_schematic_places_every_part_on_its_nets():

@@ -24,6 +24,8 @@ SENSE = ResArray(w=2.0, l=7.5, segments=1, dummies=1)
 ZERO_CAP = CapArray(w=22.2, l=22.2, columns=2)
 FEED_CAP = CapArray(w=14.0, l=14.0)
 
+PULL_DOWN_UNITS = 4       # the follower's current, IBIAS times this
+
 # Each part's ports to the servo's nets; the follower's second side is held off, its base on
 # its emitter, so that the base node carries one device.
 WIRING = (
@@ -89,6 +91,10 @@ class TailServo(Cell):
         if len(array.ratios) != 3:
             raise ParameterError(f"the servo's array needs two outputs and the follower's "
                                  f"pull-down, not {len(array.ratios)} outputs")
+        if array.ratios[2] != PULL_DOWN_UNITS:
+            raise ParameterError(f"the servo's array needs {PULL_DOWN_UNITS} pull-down units on "
+                                 f"OUT3, not {array.ratios[2]}, because the follower's collector "
+                                 f"resistor is sized for their current")
         if not array.straps:
             raise ParameterError("the servo's array needs straps, which put its buses on "
                                  "TopMetal1 where the servo reaches them")

@@ -5,6 +5,7 @@ import sys
 from . import MeasureError, numeric_rows, run
 
 STEP_COLUMNS = ("time", "vtail", "iout1", "iout2")
+LEVEL_NAMES = ("tail_v", "iout1", "iout2")    # each operating point, as the bench prints it
 LOOP_COLUMNS = ("frequency", "diode_re", "diode_im", "servo_re", "servo_im")
 OUTPUTS = ("iout1", "iout2")
 LOOPS = ("diode", "servo")
@@ -104,13 +105,50 @@ def tail_steps(tail):
     return [start for start, _ in steps]
 
 
-def settling_time(time, current, start, stop):
-    """Seconds from time[start] until the current stays within 1 % of its value at the last
-    sample of the hold, time[stop - 1]."""
+def read_levels(text):
+    """Tail voltage to (iout1, iout2) of each operating point that the bench printed as
+    `name = value` lines, after one comment line."""
+    lines = [line for line in text.splitlines() if line.strip()]
+    if not lines or not lines[0].startswith("*"):
+        raise MeasureError("no comment line at the top of the operating points")
+    values = []
+    for number, line in enumerate(lines[1:], 2):
+        fields = line.split()
+        expected = LEVEL_NAMES[len(values) % len(LEVEL_NAMES)]
+        if len(fields) != 3 or fields[0] != expected or fields[1] != "=":
+            raise MeasureError(f"line {number}: expected {expected} = value: {line!r}")
+        try:
+            value = float(fields[2])
+        except ValueError:
+            raise MeasureError(f"line {number}: not a number: {line!r}") from None
+        if not math.isfinite(value):
+            raise MeasureError(f"line {number}: not finite: {line!r}")
+        values.append(value)
+    if not values or len(values) % len(LEVEL_NAMES):
+        raise MeasureError(f"{len(values)} values, not whole operating points")
+    levels = {}
+    for index in range(0, len(values), len(LEVEL_NAMES)):
+        tail, *currents = values[index:index + len(LEVEL_NAMES)]
+        if min(currents) <= 0:
+            raise MeasureError(f"an output carries {min(currents):g} A at {tail:g} V")
+        levels[tail] = currents
+    return levels
+
+
+def level_at(levels, tail):
+    """The operating point at a tail voltage that a step reached."""
+    found = [voltage for voltage in levels if abs(voltage - tail) <= STEP_TOLERANCE]
+    if len(found) != 1:
+        raise MeasureError(f"{len(found)} operating points at {tail:.4g} V, expected one")
+    return levels[found[0]]
+
+
+def settling_time(time, current, start, stop, final):
+    """Seconds from time[start] until the current stays within 1 % of final, its operating
+    point at the tail voltage after the step."""
     # The window holds the last sample on the level, the edge and the hold
     if stop - start < 3:
         raise MeasureError(f"no hold after the step at {time[start]:g} s")
-    final = current[stop - 1]
     outside = [index for index in range(start, stop)
                if abs(current[index] / final - 1) > SETTLE_BAND]
     if not outside:
@@ -132,16 +170,18 @@ def settling_time(time, current, start, stop):
     return crossing - time[start]
 
 
-def settling(columns):
+def settling(columns, levels):
+    """Worst settling time of both outputs after each step, against the operating points."""
     time = columns["time"]
     starts = tail_steps(columns["vtail"])
     bounds = zip(starts, [*(start + 1 for start in starts[1:]), len(time)])
     worst = {}
     for (start, stop), step in zip(bounds, ("up", "down")):
+        finals = level_at(levels, columns["vtail"][stop - 1])
         times = []
-        for output in OUTPUTS:
+        for output, final in zip(OUTPUTS, finals):
             try:
-                times.append(settling_time(time, columns[output], start, stop))
+                times.append(settling_time(time, columns[output], start, stop, final))
             except MeasureError as error:
                 raise MeasureError(f"{output} after the {step} step: {error}") from None
         worst[step] = max(times) * 1e9
@@ -202,13 +242,21 @@ def loop_margins(loops):
 # REPORT
 
 
-def report(columns, loops):
-    return {**settling(columns), **loop_margins(loops)}
+def report(levels, columns, loops):
+    return {**settling(columns, levels), **loop_margins(loops)}
 
 
 def main(argv=None):
-    return run("mirror", argv, lambda text: settling(read_step(text)),
-               lambda text: loop_margins(read_loops(text)), files=("STEPFILE", "LOOPFILE"))
+    # The operating points come first, for the settling of the step file that follows them
+    levels = {}
+
+    def read_points(text):
+        levels.update(read_levels(text))
+        return {}
+
+    return run("mirror", argv, read_points, lambda text: settling(read_step(text), levels),
+               lambda text: loop_margins(read_loops(text)),
+               files=("LEVELFILE", "STEPFILE", "LOOPFILE"))
 
 
 if __name__ == "__main__":
