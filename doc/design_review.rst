@@ -772,3 +772,92 @@ what covers it here.
        so it sits above or below the gate as the tail needs.
      - The crossing ff, bcs, 125 C, 1.9 V, run once outside CI with the same bench: -0.25 % to
        +0.19 % over the four tail voltages, settling 1.10 ns (doc/primitives.rst, Tail servo).
+
+The change was reviewed by one reviewer who saw only the requirements of the repair and the
+change at its first commit (3ac38b0), and who worked cases with ngspice runs of the extracted
+servo. The faults take the rows below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 30 20
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 55
+     - The tails settle in 1.02 ns to 1.54 ns at the CI corners and 1.10 ns at the crossing
+       against the 1 ns that the repair asks, so the whole sign-off run cannot pass.
+     - high
+     - Not fixed. The row mirror_settle stands in signoff/pending with its figures and the
+       crossing under scope:crossings, and doc/primitives.rst records three attempts and why
+       they fall short.
+     - ``signoff run signoff/primitives.toml`` (SIGNOFF OPEN)
+   * - 56
+     - The settling time was read against the current at the end of the 4 ns hold. A current
+       1.5 % low that creeps back with 29 ns read 0.0005 ns, and at slow_hot the end of the hold
+       was still 0.4 % from the operating point.
+     - high
+     - The bench writes the operating point at each tail voltage, and the settling is read
+       against the point that the step reaches. A current still outside 1 % in the last quarter
+       of the hold fails the run.
+     - tests/test_mirror_measure.py (the 29 ns creep fails; a hold that ends 0.5 % off its
+       point reads the longer time by hand; a missing or doubled point fails)
+   * - 57
+     - The crossing's settling miss was not listed, and the pending row gave 1.00 ns for
+       1.02 ns.
+     - medium
+     - scope:crossings:primitives:mirror_settle holds the crossing's figure; the row is
+       corrected.
+     - signoff/pending
+   * - 58
+     - Rows E, F and G were not in this record.
+     - medium
+     - Written above, after the reviewed commit.
+     - this record
+   * - 59
+     - doc/primitives.rst named its run as "commit COMMIT", and the only run had failed the
+       rebuilt check.
+     - medium
+     - The figures are those of a whole sign-off run at a named commit, whose rebuilt check
+       passed.
+     - doc/primitives.rst (Tail servo)
+   * - 60
+     - The servo accepted an array with eight pull-down units, whose current through the fixed
+       collector resistor saturates the follower (VCE 0.12 V, -8.84 % at slow_cold). No sign-off
+       cell sat at an edge of its parameter.
+     - medium
+     - The servo refuses any pull-down but four units. The smallest array it accepts (5.3 um by
+       0.13 um units, ratios 1, 1 and 4, one row on straps) is a sign-off cell.
+     - tests/test_tail_servo.py;
+       ``servo_mirror_lvn_w5p3_l013_f2_r1x1x4_id_d0_p7_s_o`` in the sign-off
+   * - 61
+     - The pMOS pair's gate sits 1.85 V below its n-well (on VCC) at fast_cold, and the
+       cascode's drain 1.35 V above its bulk at slow_cold.
+     - low
+     - Left as drawn. The thin-oxide row of the specification holds peak VGS and VGD of every lv
+       MOS to 1.32 V, and in the servo they stay at 0.71 V or less. The pair's channel is
+       inverted in operation, so its oxide sees VGS; the cascode's drain to bulk is a junction.
+     - doc/primitives.rst (Tail servo)
+   * - 62
+     - No test held the bench's own arithmetic: with the alter of the second output taken out,
+       OUT2 stayed at 0.25 V at every point and everything still passed.
+     - medium
+     - The bench runs with stand-ins of known current: both outputs move with their own tail,
+       one sits at +3.01 %, and IBIAS and the added current read known values.
+     - tests/test_mirror_bench.py
+   * - 63
+     - The added power at fast_cold was given as 1.04 mW for 1.03 mW, and the undershoot as
+       about 1.2 % where it runs from 0.9 % to 2.1 %.
+     - low
+     - Both corrected from the named run.
+     - doc/primitives.rst (Tail servo)
+
+Checked and sound in the same review: the double-injection formula and its signs, the phase
+margin at the first unity crossing, each injection breaking its loop once; both loops broken
+inside the flat extracted servo gave 85 to 112 degrees at every CI corner at 0.25 V and 0.40 V
+and 84 degrees at the crossing, with unity-gain frequencies below the bench's parts copy (the
+diode loop 142 MHz against 175 MHz at tt); the highest HBT VCE, 1.23 V at fast_cold and 0.40 V;
+the hand calculation's two terms; five open-reference mirrors outside the sign-off list and a
+servo on a 1:1:1 array, which is now refused, drew clean.

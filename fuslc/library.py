@@ -12,6 +12,8 @@ C2 = CapArray(w=7.0, l=7.0)
 # QVCO TAIL SERVO
 TAIL_SERVO = TailServo()
 TAIL_ARRAY = TAIL_SERVO.array
+SMALL_SERVO = TailServo(CurrentMirror("sg13_lv_nmos", w=5.3, l=0.13, fingers=2, ratios=(1, 1, 4),
+                                      dummies=0, per_row=7, straps=True, diode=False))
 
 # SIGN-OFF CELLS
 # The QVCO's first cut, the edges of each accepted parameter range, and the parameter sets that
@@ -113,8 +115,8 @@ PRIMITIVES = (
     servo.SENSE,
     servo.ZERO_CAP,
     TAIL_SERVO,
-    TailServo(CurrentMirror("sg13_lv_nmos", w=5.3, l=0.13, fingers=2, ratios=(1, 1, 4),
-                            dummies=0, per_row=7, straps=True, diode=False)),
+    SMALL_SERVO.array,
+    SMALL_SERVO,
     CurrentMirror("sg13_lv_nmos", w=0.3, l=0.13, fingers=2, ratios=(1,), dummies=0, diode=False),
     MosPair("sg13_lv_nmos", w=0.3, l=0.13, fingers=2, dummies=0),
     MosPair("sg13_hv_pmos", w=10.0, l=10.0, fingers=16, dummies=4),
