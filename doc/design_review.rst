@@ -760,7 +760,7 @@ what covers it here.
        IBIAS drives the bus with four pull-down units of the array (about 45 Ohm at tt). The
        bench prints the time for the tails to settle within 1 % after a 50 mV step, held to
        1 ns by the project's row mirror_settle.
-     - benches/mirror.sp and fuslc/measure/mirror.py: 1.02 ns to 1.54 ns, extracted, so the row
+     - benches/mirror.sp and fuslc/measure/mirror.py: 1.10 ns to 1.52 ns, extracted, so the row
        is missed and stands in signoff/pending with three attempts recorded in
        doc/primitives.rst. The settling is now in nanoseconds rather than tens of them, but the
        tune and start-up benches must still preset the gate bus (step 6a and 6b).
@@ -790,9 +790,9 @@ servo. The faults take the rows below.
      - The tails settle in 1.02 ns to 1.54 ns at the CI corners and 1.10 ns at the crossing
        against the 1 ns that the repair asks, so the whole sign-off run cannot pass.
      - high
-     - Not fixed. The row mirror_settle stands in signoff/pending with its figures and the
-       crossing under scope:crossings, and doc/primitives.rst records three attempts and why
-       they fall short.
+     - Not fixed. The row mirror_settle stands in signoff/pending with its figures, the
+       crossing's among them, and doc/primitives.rst records three attempts and why they fall
+       short.
      - ``signoff run signoff/primitives.toml`` (SIGNOFF OPEN)
    * - 56
      - The settling time was read against the current at the end of the 4 ns hold. A current
@@ -808,8 +808,8 @@ servo. The faults take the rows below.
      - The crossing's settling miss was not listed, and the pending row gave 1.00 ns for
        1.02 ns.
      - medium
-     - scope:crossings:primitives:mirror_settle holds the crossing's figure; the row is
-       corrected.
+     - The pending row of mirror_settle carries the crossing's figure, because the locked
+       pending list takes no new scope:crossings row; its figures are corrected.
      - signoff/pending
    * - 58
      - Rows E, F and G were not in this record.

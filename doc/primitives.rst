@@ -1405,6 +1405,9 @@ edge, which must raise ``ParameterError`` before any file is written.
    * - ``mirror_lvn_w10_l05_f2_r60x60x4_id_d1_p42_s_o``
      - 3844.7
      - the QVCO's tail array in the tail servo: open reference, on straps
+   * - ``mirror_lvn_w5p3_l013_f2_r1x1x4_id_d0_p7_s_o``
+     - 328.7
+     - the smallest servo's array: open reference on straps, five bands a row
    * - ``mirror_lvn_w03_l013_f2_r1_id_d0_p1_o``
      - 54.6
      - the smallest open reference, on tracks
@@ -1597,8 +1600,26 @@ ring's lower side). A net in both channels is joined at the right end by a Metal
 gate bus and the follower's base are kept short by placing the follower and the cascode next to
 the array. OUT1, OUT2 and VSS are labelled on the array's own TopMetal1 buses, which carry the
 tails' current; IBIAS and VCC at the right end of their tracks. Every part keeps its own guard
-ring. ``servo_mirror_lvn_w10_l05_f2_r60x60x4_id_d1_p42_s_o`` is 27210 um2 and passed DRC, LVS and
-extraction in the run named below.
+ring.
+
+.. list-table:: Sign-off cells of the tail servo
+   :header-rows: 1
+
+   * - cell
+     - area (um2)
+     - holds
+   * - ``servo_mirror_lvn_w10_l05_f2_r60x60x4_id_d1_p42_s_o``
+     - 27209.7
+     - the QVCO's tail
+   * - ``servo_mirror_lvn_w5p3_l013_f2_r1x1x4_id_d0_p7_s_o``
+     - 20434.3
+     - the smallest array it accepts: one row of 5.3 um by 0.13 um units on straps (5.29 um
+       cannot hold the row's five bands)
+
+Both passed DRC, LVS and extraction in the run named below, and their arrays are sign-off cells
+of their own (Current mirror). The servo refuses an OUT3 of other than four units, because the
+follower's collector resistor is sized for their current: with eight, the follower saturates at
+slow_cold.
 
 Bench
 ~~~~~
@@ -1628,7 +1649,7 @@ ideal source hung from VCC at {vdd}, as in the QVCO's testbench.
 Results
 ~~~~~~~
 
-Extracted, from ``signoff run signoff/primitives.toml`` at commit COMMIT. The loop figures are
+Extracted, from ``signoff run signoff/primitives.toml`` at commit e391247. The loop figures are
 those of the parts in the bench's own wiring, which leaves out the capacitance of the servo's
 tracks.
 
@@ -1646,34 +1667,35 @@ tracks.
      - -0.185, -0.023, +0.114, +0.230
      - 1.210
      - 0.479
-     - 1.542
+     - 1.475
      - 175, 107.5
      - 98, 87.3
    * - slow_hot
      - -1.384, -1.203, -1.042, -0.899
      - 1.142
      - 0.463
-     - 1.020
+     - 1.102
      - 90, 112.0
      - 65, 88.0
    * - fast_cold
      - +0.301, +0.464, +0.599, +0.710
      - 1.237
      - 0.490
-     - 1.510
+     - 1.517
      - 272, 99.7
      - 140, 86.5
    * - slow_cold
      - -0.010, +0.146, +0.278, +0.389
      - 1.354
      - 0.495
-     - 1.527
+     - 1.483
      - 286, 98.9
      - 95, 89.2
 
 - Both outputs read alike at each point. mirror_accuracy holds at every corner and voltage, so
   its pending row is gone. The largest error is -1.38 % at slow_hot.
-- The added current is at most 0.49 mA, 1.04 mW at fast_cold's 2.1 V.
+- The added current is at most 0.495 mA (slow_cold); at fast_cold's 2.1 V it is 0.490 mA,
+  1.03 mW.
 - mirror_settle is missed at every corner and stands in signoff/pending with its figures.
 - The LDO's load reads 10.000 uA and 0.000 % at every corner, with VSG 0.906 V at tt and
   1.002 V at slow_cold.
@@ -1682,12 +1704,16 @@ Over 12 mismatch samples at tt the tail's errors spread from -3.19 % to +4.14 %,
 values lie outside 3 %, so the stretch row mirror_matching is missed (same run). The reference is
 one unit of 10 um2 against 80 um2 in the first cut, whose tail spread from -3.53 % to -1.54 %.
 
-Run once outside CI with the same bench, on the servo's netlist from the same extraction and the
-kit's corner files at ff, bcs, 125 C and 1.9 V (the crossing of review row G), the errors were
--0.245 %, -0.074 %, +0.065 % and +0.185 % at the four voltages, the IBIAS pin sat at 1.017 V and
-the settling time was 1.10 ns. The crossing meets mirror_accuracy; its settling time is listed
-with the row. At slow_cold the error stays within 3 % down to an output voltage of 0.08 V
-(-2.01 %), and reads -7.0 % at 0.05 V.
+The crossing of review row G was run once outside CI with the same bench: ``signoff sim`` on a
+scratch copy of signoff/primitives.toml with a corner at ff, bcs, 125 C and 1.9 V added, at
+commit 11eb27f, whose servo is the one above. The errors were -0.244 %, -0.074 %, +0.065 % and
++0.184 % at the four voltages, the IBIAS pin sat at 1.005 V to 1.017 V, the loop margin was
+85.5 degrees and the settling time 1.11 ns. The crossing meets mirror_accuracy, and its settling
+time is carried in the pending row of mirror_settle.
+
+A scratch sweep of the output voltage on the extracted servo with the kit's corner files, made
+outside the repository, gave the lowest working output at slow_cold: within 3 % down to 0.08 V
+(-2.01 %), and -7.0 % at 0.05 V.
 
 Settling time
 ~~~~~~~~~~~~~
@@ -1695,8 +1721,8 @@ Settling time
 A 50 mV step of the tails couples through the outputs' Cgd into the gate bus and raises the
 current by about 14 % (3.5 % of it from gds); the servo then lowers the bus by about 2 mV. The
 kick decays with the bus's own time constant under the follower and the pull-down, about 8 pF
-over 22 mS at tt (0.37 ns), and the diode loop's zero leaves an undershoot of about 1.2 % that
-recovers in the next half nanosecond. Three attempts were made, each run on extracted parts.
+over 22 mS at tt (0.37 ns), and the diode loop's zero leaves an undershoot below the operating
+point that recovers in the next half nanosecond. Three attempts were made, each run on extracted parts.
 
 .. list-table:: Attempts on mirror_settle
    :header-rows: 1
@@ -1707,8 +1733,9 @@ recovers in the next half nanosecond. Three attempts were made, each run on extr
      - 1.16 to 1.74
    * - parts wired in the bench, one follower device (zero 1.4 kOhm, 1.5 pF)
      - 0.92 to 0.94 in a scratch sweep; 1.09 to 1.68 once drawn with long tracks
-   * - the drawn servo with short tracks (this commit)
-     - 1.02 to 1.54; a scratch sweep of the zero (8 to 13 um of rppd, 18 to 27 um cap_cmim) and
+   * - the drawn servo with short tracks (commit e391247)
+     - 1.10 to 1.52 against the operating points (1.02 to 1.54 against the end of each hold,
+       as first read); a scratch sweep of the zero (8 to 13 um of rppd, 18 to 27 um cap_cmim) and
        the feed capacitor gave 1.41 at best, and two or four more pull-down units 1.32 at best
 
 Doubling the follower's current did not reach 1 ns either, and it would cost 0.84 mW at
@@ -1726,7 +1753,7 @@ the drain voltage that the servo leaves between them,
 100 ((0.25 V - Vd) (gds_ref + gds_out) / 2 / Id - Ib / IBIAS). tests/test_mirror_hand.py runs the
 servo's committed schematic at tt with its outputs at 0.25 V and holds the simulated error to
 that prediction within a third, with the base current positive and Vd below the tail. At commit
-COMMIT the two read -0.1845 % and -0.1822 %: +0.38 % from the 5.5 mV that the servo leaves and
+e391247 the two read -0.1845 % and -0.1822 %: +0.38 % from the 5.5 mV that the servo leaves and
 -0.56 % from 0.56 uA of base current. A swapped sign of either term reads wrong by more than a
 third.
 

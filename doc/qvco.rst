@@ -71,8 +71,8 @@ unit's drain at the mean of the two tails through a cascode, so the tails carry 
 from 0.25 V to 0.40 V, and an npn follower on IBIAS drives the gate bus. Extracted, the tails are
 within -1.38 % to +0.71 % at the four CI corners and within -0.25 % to +0.19 % at ff, 125 C and
 1.9 V, and hold 3 % down to 0.08 V at slow_cold. The servo adds at most 0.49 mA from VCC
-(1.04 mW at fast_cold), which counts in core power with IBIAS. Its current settles in 1.02 ns to
-1.54 ns after a 50 mV step of the tails, against the 1 ns that a tune run needs, and that row
+(1.03 mW at fast_cold), which counts in core power with IBIAS. Its current settles in 1.10 ns to
+1.52 ns after a 50 mV step of the tails, against the 1 ns that a tune run needs, and that row
 stands in signoff/pending. The tune bench must therefore preset the gate bus with the other
 bias nodes (design review row F).
 
