@@ -443,7 +443,7 @@ class CurrentMirror(Cell):
                     script.paint("via2", Rect(bus.x1, line.y1, bus.x2,
                                               line.y2).grown(-VIA_INSET_UM))
 
-            # Gate strap to the gate bus, which closes the diode connection
+            # Gate strap to the row's gate bus; on IN it closes the diode connection
             strap = geometry.gate_strap.moved(x, y)
             bus = plan.buses[self.gate_net(index)]
             script.paint("metal2", Rect(strap.x1, strap.y1, bus.x2, strap.y2))
