@@ -1736,7 +1736,10 @@ point that recovers in the next half nanosecond. Three attempts were made, each 
    * - the drawn servo with short tracks (commit e391247)
      - 1.10 to 1.52 against the operating points (1.02 to 1.54 against the end of each hold,
        as first read); a scratch sweep of the zero (8 to 13 um of rppd, 18 to 27 um cap_cmim) and
-       the feed capacitor gave 1.41 at best, and two or four more pull-down units 1.32 at best
+       the feed capacitor gave 1.41 at best, and two or four more pull-down units 1.32 at best,
+       both against the end of each hold; against the operating points, a zero capacitor of two
+       30 um units gave 1.45 at worst (8 um of rppd), and four or eight such units left the
+       tails more than 1 % off at the end of the hold
 
 Doubling the follower's current did not reach 1 ns either, and it would cost 0.84 mW at
 fast_cold, where the core power row leaves about 1 mW. The hot corners settle overdamped and the
