@@ -170,7 +170,7 @@ class TailServo(Cell):
             high = lower_y - index * TRACK_PITCH_UM
             track[(net, -1)] = Rect(0.0, high - TRACK_UM, 0.0, high)
 
-        # Each track runs from its leftmost riser to its jumper or the right edge
+        # Each track spans its own risers, its jumper and its pin
         both = [net for net in upper_nets if net in lower_nets]
         jumper_x = {net: right + PART_GAP_UM + index * JUMPER_PITCH_UM
                     for index, net in enumerate(both)}
