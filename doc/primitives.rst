@@ -1634,8 +1634,10 @@ ideal source hung from VCC at {vdd}, as in the QVCO's testbench.
 - A transient from 0.25 V steps both outputs up by 50 mV at 0.5 ns and back down at 4.5 ns, each
   edge 20 ps long, and writes the tail voltage and both currents. fuslc/measure/mirror.py prints
   ``settle_ns``, the longest time over both outputs and both steps from the last sample before
-  the edge until the current stays within 1 % of its value at the end of the hold, and the same
-  for each step. The project's row mirror_settle holds it to 1 ns.
+  the edge until the current stays within 1 % of its operating point at the new tail voltage,
+  and the same for each step. The operating points come from the bench's own DC runs above,
+  written to a file of their own. A current still outside 1 % in the last quarter of a 4 ns hold
+  fails the run. The project's row mirror_settle holds the figure to 1 ns.
 - The two loops are opened in ``tail_servo_loop``, the same wiring built of the parts in the
   bench, with a zero-volt source and a zero current source at the follower's base and at the
   pair's reference input. Middlebrook's double injection gives each loop gain from two AC runs,

@@ -14,7 +14,7 @@ LEVEL_BAND = 1e-3       # V, departure from a flat tail level that finds a step
 ON_LEVEL = 1e-5         # V, a sample this close to its level is not yet on the edge
 STEP = 0.05             # V, tail step of the bench
 STEP_TOLERANCE = 2e-3   # V
-SETTLE_BAND = 0.01      # of the current at the end of the hold
+SETTLE_BAND = 0.01      # of the current at its operating point
 LATE = 0.75             # of the hold, past which a current has not settled in the run
 
 
