@@ -23,6 +23,16 @@ REFERENCE = "@n.xtail.xarray.xmin.nsg13_lv_nmos"
 OUTPUT = "@n.xtail.xarray.xmout1_1.nsg13_lv_nmos"
 
 
+def printed_values(deck, keys):
+    """Run a deck in its own folder and read back the values that it printed under keys."""
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True,
+                            text=True, timeout=300, env=dict(os.environ, OMP_NUM_THREADS="1"))
+    values = dict(re.findall(r"^(\S+) = (\S+)$", result.stdout, re.M))
+    missing = [key for key in keys if key not in values]
+    assert result.returncode == 0 and not missing, f"{missing}: {result.stdout}{result.stderr}"
+    return [float(values[key]) for key in keys]
+
+
 def operating_point(folder):
     """The bench's servo at tt with its outputs at 0.25 V, from the committed schematics."""
     if shutil.which("ngspice") is None:
@@ -53,13 +63,7 @@ quit
 .endc
 .end
 """)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
-                            text=True, timeout=300, env=dict(os.environ, OMP_NUM_THREADS="1"))
-    values = dict(re.findall(r"^(\S+) = (\S+)$", result.stdout, re.M))
-    keys = ["error_pct", "reference_v"] + probes
-    missing = [key for key in keys if key not in values]
-    assert result.returncode == 0 and not missing, f"{missing}: {result.stdout}{result.stderr}"
-    return [float(values[key]) for key in keys]
+    return printed_values(deck, ["error_pct", "reference_v"] + probes)
 
 
 def test_servo_error_by_hand(tmp_path):
@@ -109,14 +113,8 @@ quit
 .endc
 .end
 """)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
-                            text=True, timeout=120, env=dict(os.environ, OMP_NUM_THREADS="1"))
-    values = dict(re.findall(r"^(\S+) = (\S+)$", result.stdout, re.M))
-    keys = ["v(in)", "iout", f"{probe.format('in')}[gds]", f"{probe.format('out')}[gds]",
-            f"{probe.format('in')}[ids]"]
-    missing = [key for key in keys if key not in values]
-    assert result.returncode == 0 and not missing, f"{missing}: {result.stdout}{result.stderr}"
-    return [float(values[key]) for key in keys]
+    return printed_values(deck, ["v(in)", "iout", f"{probe.format('in')}[gds]",
+                                 f"{probe.format('out')}[gds]", f"{probe.format('in')}[ids]"])
 
 
 @pytest.mark.parametrize("process, temp", [("tt", 27), ("ss", -40)])
