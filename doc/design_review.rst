@@ -853,6 +853,13 @@ servo. The faults take the rows below.
      - low
      - Both corrected from the named run.
      - doc/primitives.rst (Tail servo)
+   * - 64
+     - Found after the review: the documents held the follower under BVCEO without requiring
+       IBIAS, the accuracy without both tails at one voltage, and 0.08 V without slow_cold being
+       the only corner swept.
+     - medium
+     - Stated.
+     - doc/primitives.rst (Tail servo)
 
 Checked and sound in the same review: the double-injection formula and its signs, the phase
 margin at the first unity crossing, each injection breaking its loop once; both loops broken

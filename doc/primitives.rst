@@ -1533,8 +1533,10 @@ that a tune run reads core power on a settled bias. The tail servo does both.
 - The diode loop (g, the reference unit, the cascode, the follower's base) is compensated by an
   rppd of 1.4 kOhm and a 1.5 pF cap_cmim from the base to VSS. A 0.3 pF cap_cmim from tf to vc
   lets vc follow a fast step of the tails before the pair does. The follower's collector takes
-  an rppd of 1.5 kOhm from VCC, so its VCE stays near 1.1 V, under the 1.4 V of BVCEO, at
-  fast_cold.
+  an rppd of 1.5 kOhm from VCC, so that its VCE stays under the 1.4 V of BVCEO while IBIAS
+  flows. IBIAS must flow whenever VCC is up, and VCC must rise over microseconds with IBIAS
+  flowing. Without IBIAS the follower's base is open and its VCE is nearly the whole of VCC,
+  above BVCEO.
 - The pair's tail current comes from VCC through 23 kOhm of rppd. The follower's second device
   is held off, its base on its emitter, so that the base node carries one device.
 
@@ -1550,7 +1552,8 @@ the wiring reaches the array's TopMetal1 buses. The other parts are fixed.
    * - port
      - function
    * - IBIAS
-     - 100 uA reference current in; about 1.1 V to 1.4 V over the corners
+     - 100 uA reference current in, flowing whenever VCC is up; about 1.1 V to 1.4 V over the
+       corners
    * - OUT1, OUT2
      - the two tails, 60 times IBIAS each
    * - VCC
@@ -1696,6 +1699,8 @@ tracks.
 
 - Both outputs read alike at each point. mirror_accuracy holds at every corner and voltage, so
   its pending row is gone. The largest error is -1.38 % at slow_hot.
+- The reference drain follows the tails' mean, so these figures hold with both tails at one
+  voltage, as in the QVCO. A tail away from the other's voltage moves off 60 times IBIAS.
 - The added current is at most 0.495 mA (slow_cold); at fast_cold's 2.1 V it is 0.490 mA,
   1.03 mW.
 - mirror_settle is missed at every corner and stands in signoff/pending with its figures.
@@ -1714,8 +1719,9 @@ commit 11eb27f, whose servo is the one above. The errors were -0.244 %, -0.074 %
 time is carried in the pending row of mirror_settle.
 
 A scratch sweep of the output voltage on the extracted servo with the kit's corner files, made
-outside the repository, gave the lowest working output at slow_cold: within 3 % down to 0.08 V
-(-2.01 %), and -7.0 % at 0.05 V.
+outside the repository, gave the lowest working output at slow_cold, the only corner swept:
+within 3 % down to 0.08 V (-2.01 %), and -7.0 % at 0.05 V. At 0.08 V the output is outside 3 % at
+tt and slow_hot.
 
 Settling time
 ~~~~~~~~~~~~~
