@@ -1721,7 +1721,7 @@ time is carried in the pending row of mirror_settle.
 A scratch sweep of the output voltage on the extracted servo with the kit's corner files, made
 outside the repository, gave the lowest working output at slow_cold, the only corner swept:
 within 3 % down to 0.08 V (-2.01 %), and -7.0 % at 0.05 V. At 0.08 V the output is outside 3 % at
-tt and slow_hot.
+tt and slow_hot (scratch runs at that voltage alone, also outside the repository).
 
 Settling time
 ~~~~~~~~~~~~~
